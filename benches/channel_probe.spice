@@ -1,0 +1,24 @@
+.include ../circuits/wrac_bias.spice
+.include ../circuits/wrac_sample.spice
+.include ../circuits/wrac_cmff.spice
+.include ../circuits/wrac_out.spice
+.include adc_load.spice
+
+* Channel with static phases for small-signal benches. Each net between the OTA blocks comes out
+* as a driving side (a) and a receiving side (b), so that a deck can open one loop there.
+.subckt channel_probe vdd en gsel0 gsel1 p_rst p_top p_amp o1p_a o1p_b o1n_a o1n_b x1_a x1_b y2_a y2_b
++ inp inn outp outn
+xbias vdd 0 iref en pb nb wrac_bias
+xsample vdd 0 col vcm gsel0 gsel1 p_rst low low low low p_top p_amp inp inn outp outn wrac_sample
+xcmff vdd 0 en inp inn o1p_a o1n_a x1_a y2_b pb nb wrac_cmff
+xout vdd 0 en o1p_b o1n_b outp outn x1_b y2_a nb wrac_out
+xadc outp outn 0 adc_load
+
+* CHIP SIDE
+vlow low 0 0
+vcol col 0 1.0
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 50
+cvcm vcm 0 1n
+iiref vdd iref 10u
+.ends channel_probe

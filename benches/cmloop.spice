@@ -1,0 +1,84 @@
+WRAC common-mode loops A and B, each opened at its gate line, in the reset and amplify phases
+.include channel_probe.spice
+.param vdd=1.8
+.param rst=1 amp=0 vshift=0
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vg0 g0_src 0 {vdd}
+vg1 g1_src 0 {vdd}
+vrst rst_src 0 {rst * vdd}
+vamp amp_src 0 {amp * vdd}
+vtop top_src 0 {vdd}
+rg0 g0_src gsel0 200
+rg1 g1_src gsel1 200
+rrst rst_src p_rst 200
+ramp amp_src p_amp 200
+rtop top_src p_top 200
+xch vdd en gsel0 gsel1 p_rst p_top p_amp o1p o1p o1n o1n x1 x1_b y2 y2_b inp inn outp outn channel_probe
+
+* AMPLIFY-PHASE DC POINT
+* CF holds vcm - V* in the amplify phase. A 1 Gohm path with that shift sets the same DC point
+* and is negligible above 1 kHz.
+rdcp outp shiftp 1g
+rdcn outn shiftn 1g
+vdcp shiftp inp {vshift}
+vdcn shiftn inn {vshift}
+
+* PROBES
+* Loop A opens at y2, between the stage-2 detector diode and the stage-1 CMFB pull.
+* Loop B opens at x1, between the stage-1 CM copy diode and the stage-2 loads.
+vinja y2_b y2 dc 0 ac 0
+iinja 0 y2_b dc 0 ac 0
+vinjb x1_b x1 dc 0 ac 0
+iinjb 0 x1_b dc 0 ac 0
+
+.control
+foreach phase_case 0 1
+  if $phase_case = 0
+    alterparam rst=1
+    alterparam amp=0
+    alterparam vshift=0
+    reset
+    op
+    let shift = 0.9 - (v(inp) + v(inn)) / 2
+    set shift_volts = "$&shift"
+  else
+    alterparam rst=0
+    alterparam amp=1
+    alterparam vshift=$shift_volts
+    reset
+  end
+  foreach loop_case 1 2
+    if $loop_case = 1
+      set probe = a
+      set forward = y2_b
+      set return = y2
+    else
+      set probe = b
+      set forward = x1_b
+      set return = x1
+    end
+    alter @vinj{$probe}[acmag] = 1
+    alter @iinj{$probe}[acmag] = 0
+    ac dec 20 1k 10g
+    set voltage_run = $curplot
+    alter @vinj{$probe}[acmag] = 0
+    alter @iinj{$probe}[acmag] = 1
+    ac dec 20 1k 10g
+    let tv = -{$voltage_run}.v({$return}) / {$voltage_run}.v({$forward})
+    let iy = -i(vinj{$probe})
+    let ti = -iy / (1 + iy)
+    let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+    alter @iinj{$probe}[acmag] = 0
+
+    let loop_mag = mag(loop_gain)
+    let loop_phase = cph(loop_gain) * 180 / pi
+    meas ac unity_hz when loop_mag=1 fall=1
+    meas ac unity_phase find loop_phase at=$&unity_hz
+    let cm_pm_deg = 180 + unity_phase
+    print cm_pm_deg
+  end
+end
+.endc
+.end

@@ -1,0 +1,88 @@
+WRAC differential loop gain in the reset and amplify phases at every gain
+.include channel_probe.spice
+.param vdd=1.8
+.param rst=1 amp=0 g0=1 g1=1 vshift=0
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vg0 g0_src 0 {g0 * vdd}
+vg1 g1_src 0 {g1 * vdd}
+vrst rst_src 0 {rst * vdd}
+vamp amp_src 0 {amp * vdd}
+vtop top_src 0 {vdd}
+rg0 g0_src gsel0 200
+rg1 g1_src gsel1 200
+rrst rst_src p_rst 200
+ramp amp_src p_amp 200
+rtop top_src p_top 200
+xch vdd en gsel0 gsel1 p_rst p_top p_amp o1p o1p_b o1n o1n_b x1 x1 y2 y2 inp inn outp outn channel_probe
+
+* AMPLIFY-PHASE DC POINT
+* CF holds vcm - V* in the amplify phase. A 1 Gohm path with that shift sets the same DC point
+* and is negligible above 1 kHz.
+rdcp outp shiftp 1g
+rdcn outn shiftn 1g
+vdcp shiftp inp {vshift}
+vdcn shiftn inn {vshift}
+
+* DIFFERENTIAL PROBE AT O1
+vinjp o1p_b o1p dc 0 ac 0.5
+vinjn o1n_b o1n dc 0 ac 0.5 180
+iinjp 0 o1p_b dc 0 ac 0
+iinjn 0 o1n_b dc 0 ac 0 180
+
+.control
+compose code0 values 1 1 0
+compose code1 values 1 0 0
+foreach gain_case 0 1 2
+  foreach phase_case 0 1
+    if $phase_case = 0
+      let g0 = code0[$gain_case]
+      let g1 = code1[$gain_case]
+      alterparam rst=1
+      alterparam amp=0
+      alterparam vshift=0
+      alterparam g0=$&g0
+      alterparam g1=$&g1
+      reset
+      op
+      let shift = 0.9 - (v(inp) + v(inn)) / 2
+      set shift_volts = "$&shift"
+    else
+      alterparam rst=0
+      alterparam amp=1
+      alterparam vshift=$shift_volts
+      reset
+    end
+
+* Voltage injection, then current injection (Middlebrook's double injection).
+    alter @vinjp[acmag] = 0.5
+    alter @vinjn[acmag] = 0.5
+    alter @iinjp[acmag] = 0
+    alter @iinjn[acmag] = 0
+    ac dec 20 1k 10g
+    set voltage_run = $curplot
+    alter @vinjp[acmag] = 0
+    alter @vinjn[acmag] = 0
+    alter @iinjp[acmag] = 0.5
+    alter @iinjn[acmag] = 0.5
+    ac dec 20 1k 10g
+    let tv = -({$voltage_run}.v(o1p) - {$voltage_run}.v(o1n)) / ({$voltage_run}.v(o1p_b) - {$voltage_run}.v(o1n_b))
+    let iy = i(vinjn) - i(vinjp)
+    let ti = -iy / (1 + iy)
+    let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+
+    let loop_mag = mag(loop_gain)
+    let loop_phase = cph(loop_gain) * 180 / pi
+    meas ac unity_hz when loop_mag=1 fall=1
+    meas ac unity_phase find loop_phase at=$&unity_hz
+    let pm_deg = 180 + unity_phase
+    print pm_deg
+    if $phase_case = 0
+      let dc_gain_db = db(loop_mag[0])
+      print dc_gain_db
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,75 @@
+WRAC output noise estimate at gain 2, from .noise in each phase plus sampled kT/C
+.include channel_probe.spice
+.param vdd=1.8
+.param rst=1 amp=0 vshift=0
+.options sparse
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vg0 g0_src 0 {vdd}
+vg1 g1_src 0 {vdd}
+vrst rst_src 0 {rst * vdd}
+vamp amp_src 0 {amp * vdd}
+vtop top_src 0 {vdd}
+rg0 g0_src gsel0 200
+rg1 g1_src gsel1 200
+rrst rst_src p_rst 200
+ramp amp_src p_amp 200
+rtop top_src p_top 200
+xch vdd en gsel0 gsel1 p_rst p_top p_amp o1p o1p o1n o1n x1 x1 y2 y2 inp inn outp outn channel_probe
+
+* AMPLIFY-PHASE DC POINT
+* CF holds vcm - V* in the amplify phase. A 10 Tohm path with that shift sets the same DC point
+* and adds no noise in the band.
+rdcp outp shiftp 10t noisy=0
+rdcn outn shiftn 10t noisy=0
+vdcp shiftp inp {vshift}
+vdcn shiftn inn {vshift}
+
+* Input source for .noise alone.
+vnoise_in noise_in 0 dc 0 ac 1
+rnoise_in noise_in 0 1k noisy=0
+
+* Circuit temperature for the kT/C terms.
+btemp kelvin 0 v = temper + 273.15
+rtemp kelvin 0 1k noisy=0
+
+.control
+* RESET PHASE
+* Noise on the summing nodes when p_rst opens: the OTA's own noise held there and the reset switch's.
+op
+let kt = 1.380649e-23 * v(kelvin)
+set kt_value = "$&kt"
+let shift = 0.9 - (v(inp) + v(inn)) / 2
+set shift_volts = "$&shift"
+noise v(inp, inn) vnoise_in dec 20 1k 10g
+let held_v = onoise_total
+set held_value = "$&held_v"
+
+* AMPLIFY PHASE
+alterparam rst=0
+alterparam amp=1
+alterparam vshift=$shift_volts
+reset
+noise v(outp, outn) vnoise_in dec 20 1k 10g
+let amplify_v = onoise_total
+let held_v = $held_value
+let kt = $kt_value
+
+* SAMPLED KT/C
+* Nominal units: C = 2 pF per bank at gain 2, CF = 1 pF, and 0.3 pF of summing-node stray.
+let bank = 2p
+let cf = 1p
+let noise_gain = (cf + bank + 0.3p) / cf
+let banks_v2 = kt * 2 * bank / cf^2
+let plates_v2 = 2 * kt / cf
+let banks_uv = sqrt(banks_v2) * 1e6
+let plates_uv = sqrt(plates_v2) * 1e6
+let held_uv = held_v * noise_gain * 1e6
+let amplify_uv = amplify_v * 1e6
+print banks_uv plates_uv held_uv amplify_uv
+let noise_uv = sqrt(banks_v2 + plates_v2 + (held_v * noise_gain)^2 + amplify_v^2) * 1e6
+echo "noise_uv is an estimate from .noise in the reset and amplify phases plus sampled kT/C"
+print noise_uv
+.endc
+.end

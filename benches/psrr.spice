@@ -1,0 +1,51 @@
+WRAC rejection of a 1 MHz supply tone, gain 2, against a quiet run of the same sample
+.include channel_tb.spice
+.param vdd=1.8 vpix=1.8
+.param fd_reset=1.4 fd_mid=0.22 tone=0
+.options reltol=1e-4
+
+vsup vdd 0 dc {vdd} sin({vdd} {tone} 1meg)
+vvpix vpix 0 {vpix}
+ven en 0 {vdd}
+vg0 gsel0 0 {vdd}
+vg1 gsel1 0 {vdd}
+vrl rlevel 0 {fd_reset}
+vsl slevel 0 {fd_reset - fd_mid}
+xtb vdd vpix en gsel0 gsel1 rlevel slevel col outp outn channel_tb
+
+.control
+* QUIET RUN
+tran 0.1n 1200n
+let vd = v(outp) - v(outn)
+compose quiet values 0 0 0 0 0
+let k = 1
+while k < 6
+  let t_out = k * 200n + 197n
+  meas tran out find vd at=$&t_out
+  let quiet[k - 1] = out
+  let k = k + 1
+end
+setplot const
+let quiet_out = tran1.quiet
+
+* 50 MV TONE
+* Five cycles span one period of the tone, so every phase of it meets the two clamp instants.
+alterparam tone=0.05
+reset
+tran 0.1n 1200n
+let vd = v(outp) - v(outn)
+let worst = 0
+let k = 1
+while k < 6
+  let t_out = k * 200n + 197n
+  meas tran out find vd at=$&t_out
+  let drift = abs(out - quiet_out[k - 1])
+  if drift > worst
+    let worst = drift
+  end
+  let k = k + 1
+end
+let psrr_db = 20 * log10(0.05 / worst)
+print psrr_db
+.endc
+.end

@@ -1,0 +1,35 @@
+WRAC settling and power, gain 2, full-scale step
+.include channel_tb.spice
+.param vdd=1.8 vpix=1.8
+.param fd_reset=1.4 fd_full=0.45
+.options reltol=1e-4
+
+vsup vdd 0 {vdd}
+vvpix vpix 0 {vpix}
+ven en 0 {vdd}
+vg0 gsel0 0 {vdd}
+vg1 gsel1 0 {vdd}
+vrl rlevel 0 {fd_reset}
+* Dark pixel first, then full scale, so the step starts from the previous cycle's level.
+vsl slevel 0 pwl(0 {fd_reset} 150n {fd_reset} 151n {fd_reset - fd_full})
+xtb vdd vpix en gsel0 gsel1 rlevel slevel col outp outn channel_tb
+
+.control
+tran 0.1n 400n
+
+* SETTLING
+let vd = v(outp) - v(outn)
+meas tran vfinal find vd at=397n
+let tol = 1e-3 * abs(vfinal)
+let verr = abs(vd - vfinal)
+meas tran tsettled when verr=$&tol cross=last from=300n to=397n
+let settle_ns = (tsettled - 300n) * 1e9
+print settle_ns
+
+* POWER
+let psup = -v(vdd) * i(vsup)
+meas tran pavg avg psup from=200n to=400n
+let power_mw = pavg * 1e3
+print power_mw
+.endc
+.end

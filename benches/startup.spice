@@ -1,0 +1,68 @@
+WRAC start-up from en rising and from a supply ramp, every node at 0 V, held in reset
+.include ../circuits/wrac.spice
+.include adc_load.spice
+.param vdd=1.8 ramp=0
+
+* SUPPLY AND ENABLE
+* ramp=0: supply present, en rises at 50 ns. ramp=1: supply ramps from 50 to 150 ns with en tied high.
+vsup vdd 0 pwl(0 {ramp ? 0 : vdd} 50n {ramp ? 0 : vdd} 150n {vdd})
+ven_u en_u 0 pwl(0 {ramp} 50n {ramp} 50.3n 1)
+ben en_drive 0 v = v(vdd) * v(en_u)
+ren en_drive en 200
+
+* RESET PHASE HELD
+brst rst_drive 0 v = v(vdd)
+rrst rst_drive p_rst 200
+rtop rst_drive p_top 200
+vlow low 0 0
+rshr_e low p_shr_e 200
+rshr low p_shr 200
+rshs_e low p_shs_e 200
+rshs low p_shs 200
+rpamp low p_amp 200
+rg0 rst_drive gsel0 200
+rg1 rst_drive gsel1 200
+
+* CHIP SIDE
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 50
+cvcm vcm 0 1n
+iiref vdd iref 10u
+vcol col 0 1.0
+
+xdut vdd 0 col vcm iref en gsel0 gsel1 p_rst p_shr_e p_shr p_shs_e p_shs p_top p_amp outp outn wrac
+xadc outp outn 0 adc_load
+
+.control
+foreach case 0 1
+  if $case = 1
+    alterparam ramp=1
+    reset
+  end
+  tran 0.1n 3u uic
+  let isup = -i(vsup)
+  let vc = (v(outp) + v(outn)) / 2
+  meas tran isup_final avg isup from=2.8u to=3u
+  meas tran vc_final avg vc from=2.8u to=3u
+
+* Settled means output CM within 5 mV and supply current within 2% of their final values.
+  let vc_off = abs(vc - vc_final)
+  let i_off = abs(isup - isup_final) / isup_final
+  meas tran t_vc when vc_off=5m cross=last from=50n
+  meas tran t_i when i_off=0.02 cross=last from=50n
+  let t_settled = t_vc
+  if t_i > t_vc
+    let t_settled = t_i
+  end
+  let startup_ns = (t_settled - 50n) * 1e9
+
+* A loop stuck in its zero-current state settles too, so a start-up that draws under 0.5 mA never counts.
+  if isup_final < 0.5m
+    let startup_ns = 1e6
+  end
+  let idle_ma = isup_final * 1e3
+  print idle_ma
+  print startup_ns
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+.subckt wrac_bias vdd vss iref en pb nb
+
+* ENABLE INVERTER
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, static
+
+* REFERENCE DIODE
+* The series switch opens the iref path in power-down, so the pin rises to the
+* source's compliance and the 10 uA stops.
+xswref iref en nb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mV drop at 10 uA
+xdiode nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same W/L per finger as the pb mirror
+
+* PB LINE
+xmirror pb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=8.58 ps=12.87 $ 40 uA, ratio 4
+xpbdiode pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ same as the stage-1 pb push
+
+* POWER-DOWN CLAMPS
+xpbup pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
+xnbdown nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
+
+* WIRE LOAD
+cwpb pb vss 10f $ estimated wire load
+cwnb nb vss 5f $ estimated wire load
+.ends wrac_bias

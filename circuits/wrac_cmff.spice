@@ -1,0 +1,54 @@
+.subckt wrac_cmff vdd vss en inp inn o1p o1n x1 y2 pb nb
+
+* INPUT PAIR
+* No tail: the input current is set by loop B through x1.
+xinp zp inp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ gm/Id near 14, 1.8 mS at 125 uA
+xinn zn inn vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ gm/Id near 14, 1.8 mS at 125 uA
+
+* DIODE LOADS
+xzp zp zp vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36 $ gm/Id near 4.3, 0.3 of the input gm
+xzn zn zn vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36 $ gm/Id near 4.3, 0.3 of the input gm
+
+* CMFF DETECTOR
+xcmp cm1 zp vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ half copy
+xcmn cm1 zn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ half copy
+* lvt keeps the diode's Vsg low enough for the copies to stay saturated at 1.62 V.
+xcmdiode cm1 cm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ gm/Id near 4.4, L = 2 for output resistance
+
+* CMFF PUSH AND PULL
+* The push is drawn 6% under its diode. At B = 1 exactly it outran the pull at
+* ff, and the input CM path through o1 and the drivers became positive feedback.
+xpushp o1p cm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74 $ 34/36 of the diode
+xpushn o1n cm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74 $ 34/36 of the diode
+xpullp o1p zp vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36 $ B = 1 for the differential current
+xpulln o1n zn vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36 $ B = 1 for the differential current
+
+* STAGE-1 CMFB
+xpbp o1p pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 uA, gm 0.18 of the input gm
+xpbn o1n pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 uA, gm 0.18 of the input gm
+xy2p o1p y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the y2 diode, gm 0.14 of the input gm
+xy2n o1n y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the y2 diode, gm 0.14 of the input gm
+
+* X1 LINE FOR THE STAGE-2 LOADS
+xx1p x1 zp vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ half copy
+xx1n x1 zn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ half copy
+xx1diode x1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=15.95 as=17.4 pd=116.38 ps=126.96 $ 22 fingers against 72 in each load
+
+* POWER-DOWN
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, static
+xupinp inp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small and long, for little load and leakage on the summing node
+xupinn inn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small and long, for little load and leakage on the summing node
+xupcm1 cm1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
+xupx1 x1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
+xdno1p o1p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
+xdno1n o1n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
+
+* WIRE LOAD
+cwzp zp vss 3f $ estimated wire load
+cwzn zn vss 3f $ estimated wire load
+cwcm1 cm1 vss 5f $ estimated wire load
+cwo1p o1p vss 5f $ estimated wire load
+cwo1n o1n vss 5f $ estimated wire load
+cwx1 x1 vss 10f $ estimated wire load
+.ends wrac_cmff

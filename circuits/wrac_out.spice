@@ -1,0 +1,51 @@
+.subckt wrac_out vdd vss en o1p o1n outp outn x1 y2 nb
+
+* DRIVERS
+xdrvp outp o1p vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 400 uA at tt, gm near 4.6 mS
+xdrvn outn o1n vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 400 uA at tt, gm near 4.6 mS
+
+* LOADS
+xloadp outp x1 vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46 $ 1.1 uA/um for Vdsat near 0.15 V at ss_hot
+xloadn outn x1 vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46 $ 1.1 uA/um for Vdsat near 0.15 V at ss_hot
+
+* STAGE-2 CM DETECTOR
+xdetp cm2 o1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one driver finger
+xdetn cm2 o1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one driver finger
+xcm2diode cm2 cm2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ low Vsg keeps the detector saturated at 1.62 V
+xy2src y2 cm2 vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 nf=6 ad=3.915 as=5.22 pd=28.74 ps=38.32 $ ratio 0.675 sets 400 uA per driver at tt
+xy2diode y2 y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches the stage-1 CMFB pull
+
+* MILLER CC AND RZ
+* Each CC is six 0.5 pF units with the met3 plate on the output, which keeps
+* the larger plate stray off o1.
+xccp1 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp2 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp3 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp4 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp5 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp6 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn1 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn2 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn3 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn4 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn5 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn6 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xrzp ccp o1p vss sky130_fd_pr__res_high_po_2p85 l=2.75 $ 456 ohm at tt, zero near the p_rst second pole
+xrzn ccn o1n vss sky130_fd_pr__res_high_po_2p85 l=2.75 $ 456 ohm at tt, zero near the p_rst second pole
+
+* POWER-DOWN
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, static
+xupcm2 cm2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
+xdny2 y2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
+
+* PLATE STRAY AND WIRE LOAD
+cstp outp vss 60f $ estimated met3 plate stray, 10 fF per unit
+cstn outn vss 60f $ estimated met3 plate stray, 10 fF per unit
+cwoutp outp vss 10f $ estimated wire load
+cwoutn outn vss 10f $ estimated wire load
+cwccp ccp vss 5f $ estimated wire load
+cwccn ccn vss 5f $ estimated wire load
+cwcm2 cm2 vss 5f $ estimated wire load
+cwy2 y2 vss 10f $ estimated wire load
+.ends wrac_out
