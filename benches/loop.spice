@@ -77,6 +77,15 @@ foreach gain_case 0 1 2
     meas ac unity_hz when loop_mag=1 fall=1
     meas ac unity_phase find loop_phase at=$&unity_hz
     let pm_deg = 180 + unity_phase
+
+* Phase lag is taken in (-360, 0] from the low-frequency phase, and a loop that is positive
+* feedback at low frequency has no margin at all.
+    if pm_deg > 180
+      let pm_deg = pm_deg - 360
+    end
+    if abs(loop_phase[0]) > 90
+      let pm_deg = -180
+    end
     print pm_deg
     if $phase_case = 0
       let dc_gain_db = db(loop_mag[0])

@@ -26,6 +26,13 @@ rdcn outn shiftn 10t noisy=0
 vdcp shiftp inp {vshift}
 vdcn shiftn inn {vshift}
 
+* HELD CHARGE PROBE
+* When p_rst opens, the summing node keeps (CF + C + CP) v(in) - CF v(cf plate) on each side, and the
+* amplify phase turns that charge into CF times the output error. The probe weighs the two noise voltages
+* so, with nominal units: C = 2 pF per bank at gain 2, CF = 1 pF and CP = 0.3 pF.
+eheld held 0 value = {3.3 * (v(inp) - v(inn)) - (v(xch.xsample.cf_p) - v(xch.xsample.cf_n))}
+rheld held 0 1k noisy=0
+
 * Input source for .noise alone.
 vnoise_in noise_in 0 dc 0 ac 1
 rnoise_in noise_in 0 1k noisy=0
@@ -36,13 +43,13 @@ rtemp kelvin 0 1k noisy=0
 
 .control
 * RESET PHASE
-* Noise on the summing nodes when p_rst opens: the OTA's own noise held there and the reset switch's.
+* Noise held when p_rst opens: the OTA's own, the reset switch's and the CF plate switch's.
 op
 let kt = 1.380649e-23 * v(kelvin)
 set kt_value = "$&kt"
 let shift = 0.9 - (v(inp) + v(inn)) / 2
 set shift_volts = "$&shift"
-noise v(inp, inn) vnoise_in dec 20 1k 10g
+noise v(held) vnoise_in dec 20 1k 10g
 let held_v = onoise_total
 set held_value = "$&held_v"
 
@@ -56,19 +63,14 @@ let amplify_v = onoise_total
 let held_v = $held_value
 let kt = $kt_value
 
-* SAMPLED KT/C
-* Nominal units: C = 2 pF per bank at gain 2, CF = 1 pF, and 0.3 pF of summing-node stray.
-let bank = 2p
-let cf = 1p
-let noise_gain = (cf + bank + 0.3p) / cf
-let banks_v2 = kt * 2 * bank / cf^2
-let plates_v2 = 2 * kt / cf
+* SAMPLED KT/C OF THE BANKS
+* Nominal units: C = 2 pF per bank at gain 2 and CF = 1 pF.
+let banks_v2 = kt * 2 * 2p / 1p^2
 let banks_uv = sqrt(banks_v2) * 1e6
-let plates_uv = sqrt(plates_v2) * 1e6
-let held_uv = held_v * noise_gain * 1e6
+let held_uv = held_v * 1e6
 let amplify_uv = amplify_v * 1e6
-print banks_uv plates_uv held_uv amplify_uv
-let noise_uv = sqrt(banks_v2 + plates_v2 + (held_v * noise_gain)^2 + amplify_v^2) * 1e6
+print banks_uv held_uv amplify_uv
+let noise_uv = sqrt(banks_v2 + held_v^2 + amplify_v^2) * 1e6
 echo "noise_uv is an estimate from .noise in the reset and amplify phases plus sampled kT/C"
 print noise_uv
 .endc
