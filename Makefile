@@ -7,6 +7,7 @@ DEMO := build/demo
 .PHONY: test demo clean
 
 test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -1,12 +1,12 @@
-WRAC common-mode loops A and B, each opened at its gate line, in the reset and amplify phases
+WRAC common-mode loops A and B, each opened at its gate line, in the reset and amplify phases at every gain
 .include channel_probe.spice
 .param vdd=1.8
-.param rst=1 amp=0 vshift=0
+.param rst=1 amp=0 g0=1 g1=1 vshift=0
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-vg0 g0_src 0 {vdd}
-vg1 g1_src 0 {vdd}
+vg0 g0_src 0 {g0 * vdd}
+vg1 g1_src 0 {g1 * vdd}
 vrst rst_src 0 {rst * vdd}
 vamp amp_src 0 {amp * vdd}
 vtop top_src 0 {vdd}
@@ -34,59 +34,67 @@ vinjb x1_b x1 dc 0 ac 0
 iinjb 0 x1_b dc 0 ac 0
 
 .control
-foreach phase_case 0 1
-  if $phase_case = 0
-    alterparam rst=1
-    alterparam amp=0
-    alterparam vshift=0
-    reset
-    op
-    let shift = 0.9 - (v(inp) + v(inn)) / 2
-    set shift_volts = "$&shift"
-  else
-    alterparam rst=0
-    alterparam amp=1
-    alterparam vshift=$shift_volts
-    reset
-  end
-  foreach loop_case 1 2
-    if $loop_case = 1
-      set probe = a
-      set forward = y2_b
-      set return = y2
+compose code0 values 1 1 0
+compose code1 values 1 0 0
+foreach gain_case 0 1 2
+  foreach phase_case 0 1
+    if $phase_case = 0
+      let g0 = code0[$gain_case]
+      let g1 = code1[$gain_case]
+      alterparam g0=$&g0
+      alterparam g1=$&g1
+      alterparam rst=1
+      alterparam amp=0
+      alterparam vshift=0
+      reset
+      op
+      let shift = 0.9 - (v(inp) + v(inn)) / 2
+      set shift_volts = "$&shift"
     else
-      set probe = b
-      set forward = x1_b
-      set return = x1
+      alterparam rst=0
+      alterparam amp=1
+      alterparam vshift=$shift_volts
+      reset
     end
-    alter @vinj{$probe}[acmag] = 1
-    alter @iinj{$probe}[acmag] = 0
-    ac dec 20 1k 10g
-    set voltage_run = $curplot
-    alter @vinj{$probe}[acmag] = 0
-    alter @iinj{$probe}[acmag] = 1
-    ac dec 20 1k 10g
-    let tv = -{$voltage_run}.v({$return}) / {$voltage_run}.v({$forward})
-    let iy = -i(vinj{$probe})
-    let ti = -iy / (1 + iy)
-    let loop_gain = (tv * ti - 1) / (tv + ti + 2)
-    alter @iinj{$probe}[acmag] = 0
+    foreach loop_case 1 2
+      if $loop_case = 1
+        set probe = a
+        set forward = y2_b
+        set return = y2
+      else
+        set probe = b
+        set forward = x1_b
+        set return = x1
+      end
+      alter @vinj{$probe}[acmag] = 1
+      alter @iinj{$probe}[acmag] = 0
+      ac dec 20 1k 10g
+      set voltage_run = $curplot
+      alter @vinj{$probe}[acmag] = 0
+      alter @iinj{$probe}[acmag] = 1
+      ac dec 20 1k 10g
+      let tv = -{$voltage_run}.v({$return}) / {$voltage_run}.v({$forward})
+      let iy = -i(vinj{$probe})
+      let ti = -iy / (1 + iy)
+      let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+      alter @iinj{$probe}[acmag] = 0
 
-    let loop_mag = mag(loop_gain)
-    let loop_phase = cph(loop_gain) * 180 / pi
-    meas ac unity_hz when loop_mag=1 fall=1
-    meas ac unity_phase find loop_phase at=$&unity_hz
-    let cm_pm_deg = 180 + unity_phase
+      let loop_mag = mag(loop_gain)
+      let loop_phase = cph(loop_gain) * 180 / pi
+      meas ac unity_hz when loop_mag=1 fall=1
+      meas ac unity_phase find loop_phase at=$&unity_hz
+      let cm_pm_deg = 180 + unity_phase
 
 * Phase lag is taken in (-360, 0] from the low-frequency phase, and a loop that is positive
 * feedback at low frequency has no margin at all.
-    if cm_pm_deg > 180
-      let cm_pm_deg = cm_pm_deg - 360
+      if cm_pm_deg > 180
+        let cm_pm_deg = cm_pm_deg - 360
+      end
+      if abs(loop_phase[0]) > 90
+        let cm_pm_deg = -180
+      end
+      print cm_pm_deg
     end
-    if abs(loop_phase[0]) > 90
-      let cm_pm_deg = -180
-    end
-    print cm_pm_deg
   end
 end
 .endc

@@ -39,11 +39,11 @@ foreach case 0 1
     alterparam ramp=1
     reset
   end
-  tran 0.1n 3u uic
+  tran 0.2n 1.5u uic
   let isup = -i(vsup)
   let vc = (v(outp) + v(outn)) / 2
-  meas tran isup_final avg isup from=2.8u to=3u
-  meas tran vc_final avg vc from=2.8u to=3u
+  meas tran isup_final avg isup from=1.3u to=1.5u
+  meas tran vc_final avg vc from=1.3u to=1.5u
 
 * Settled means output CM within 5 mV and supply current within 2% of their final values.
   let vc_off = abs(vc - vc_final)

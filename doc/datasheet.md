@@ -1,0 +1,70 @@
+# WRAC column readout channel
+
+WRAC takes one column's correlated double sample every 200 ns and hands a settled differential voltage to the ADC. The reset and signal levels of the pixel are sampled on two MIM banks, the banks are joined to a fully differential switched-capacitor amplifier, and a crowbar between their bottom plates moves only the difference charge onto the feedback capacitors:
+
+    V(outp) - V(outn) = G (Vreset - Vsignal),   G = C / CF = 0.5, 1 or 2
+
+The amplifier is a two-stage pseudo-differential OTA with no tail source. Stage 1 cancels the input common mode by feedforward, and stage 2 supplies the common-mode feedback for stage 1, so the channel has no switched-capacitor CMFB. The channel contains no logic. The chip's timing generator drives the phase pins, and static pins select the gain and enable.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V, shared with the compression logic |
+| `col` | in | column line from the pixel source follower, 0.35 to 1.2 V |
+| `vcm` | in | 0.9 V reference from the ADC, used as top-plate clamp level and output common mode |
+| `iref` | in | 10 uA into the pin from the chip's reference |
+| `en` | in | high: active; low: every branch off |
+| `gsel0`, `gsel1` | in | static gain select: 00 gives 0.5, 10 gives 1, 11 gives 2 (01 gives 1.5 and is not supported) |
+| `p_rst`, `p_shr_e`, `p_shr`, `p_shs_e`, `p_shs`, `p_top`, `p_amp` | in | phases, active high, full swing on `vdd` |
+| `outp`, `outn` | out | differential output, common mode 0.9 V, 0 to +1 V differential full scale, into 2 pF per side |
+
+## Timing
+
+| Phase | 5 MS/s, ns | 10 MS/s, ns | Closed switches |
+|---|---|---|---|
+| `p_rst` | 0 to 97 | 0 to 47 | each OTA input to its own output, CF output plates to `vcm` |
+| `p_shr_e` | 2 to 38 | 1 to 17 | CR top plate to `vcm` |
+| `p_shr` | 2 to 40 | 1 to 18 | CR bottom plate to `col` |
+| `p_shs_e` | 44 to 78 | 21 to 37 | CS top plate to `vcm` |
+| `p_shs` | 44 to 80 | 21 to 38 | CS bottom plate to `col` |
+| `p_top` | 82 to 198 | 40 to 99 | CR top plate to `inp`, CS top plate to `inn` |
+| `p_amp` | 100 to 198 | 50 to 99 | crowbar between the bottom plates, CF output plates to the outputs |
+
+The pixel's reset pulse must end before `p_shr` rises, and its transfer pulse falls at 43 ns (21 ns at 10 MS/s). The ADC samples the output between 180 and 198 ns. Each top-plate switch opens 2 ns before its bottom-plate switch.
+
+## Requirements on the surroundings
+
+The channel meets its rows only with the following drive, and every testbench uses the worst case of each item.
+
+| Item | Requirement | Testbench |
+|---|---|---|
+| column current | at least 150 uA | 150 uA from a mirror in the bench pixel |
+| pixel follower | gm of at least 1 mS, Vgs at most 0.35 V at 150 uA | native nfet_03v3_nvt, 40/0.65 |
+| column line | about 1 pF | 1 pF |
+| `vcm` source | at most 50 ohm, with at most 1 nF of decoupling | 50 ohm and 1 nF |
+| `iref` | 10 uA | ideal 10 uA source |
+| ADC load | 2 pF per side | four 0.5 pF MIM units per side |
+
+The column must settle a falling step of 0.5 V on about 3.1 pF (line, bank and strays) to 0.05% within the 36 ns of `p_shs`. A typical 10 to 20 uA pixel bias slews too slowly for this, which is why the column current and the follower gm are requirements on the pixel. The follower's Vgs limit keeps `col` above 0.35 V for a full-scale signal at the lowest reset level of the floating diffusion (1.2 V). Below 0.35 V the signal bank's bottom plate is pulled under `vss` when the top plates are joined to the OTA.
+
+Each clamp draws a signal-dependent charge from `vcm` (up to about 1 pC at gain 2 after a dark pixel). A source with more resistance, or a large decoupling capacitor behind a slow source, leaves part of that charge as an error in the next sample, which shows as a ghost of the previous pixel.
+
+## Changes from the 65 nm video PGA
+
+The OTA keeps the topology of "A 65nm, Low Voltage, Fully Differential, SC Programmable Gain Amplifier for Video AFE" (Linköping University, 2010), Chapter 3. The changes and their reasons are listed below.
+
+| 65 nm video PGA | WRAC | Reason |
+|---|---|---|
+| 1.2 V supply, 65 nm CMOS | 1.62 to 1.98 V, SKY130 | the sensor SoC's process and supply |
+| four gain stages, nested Miller compensation, output source follower (Chapter 5) | two stages, Miller compensation with a nulling resistor, driving the ADC directly | SKY130 devices give more gain per stage at 1.8 V, and a follower would cost headroom for the 1 V full scale |
+| 193 MHz bandwidth for video rates (Section 5.8, Table 5.4) | loop crossover of a few tens of MHz (bench `loop`) | 0.1% settling in 80 ns at 5 MS/s needs far less bandwidth |
+| switched-capacitor CMFB in the PGA testbench | common-mode feedback from the cascade and from the charge on CF | no clocked CMFB, so no extra phase or charge injection on the outputs |
+| sync-tip clamp and line refresh (Sections 4.1 and 4.2) | CDS with a crowbar, top plates joined to the OTA during reset | a pixel's reset and signal levels are sampled 40 ns apart |
+| gains 0.5 and 1 | gains 0.5, 1 and 2 from MIM banks | the specification adds gain 2 |
+
+The `p_top` phase is new in WRAC. The pfet_01v8 inputs have a threshold near 1 V, so the OTA input common mode V* = vdd - Vsg lies far from `vcm` and moves with process, supply and temperature. Joining the top plates to the OTA while it is still in reset lets the reset loop, not CF, supply the charge that moves them from `vcm` to V*, and the output common mode then returns to the `vcm` stored on CF. Since that charge is taken while the bottom plates float, the sample is held on the bottom nodes, and the column switches carry NMOS dummies that take back their level-dependent channel charge.
+
+## Results
+
+The figures of each specification row, with the run that made them, are in the README under "Results". They come from the schematic netlists with estimated wire loads. No layout is drawn yet.
