@@ -2,15 +2,16 @@ SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSING_CORNERS := ss_cold ff_hot_lowsupply ss_cold_highsupply ff_passives_high ss_passives_low
+CROSSING_BENCHES := gain loop cmloop startup
 DEMO := build/demo
 
-.PHONY: test demo clean
+.PHONY: test demo crossings clean
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=$$?; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 demo:
 	@mkdir -p $(DEMO)
@@ -21,6 +22,13 @@ demo:
 	@grep -E '^(pixel|[0-9]) ' $(DEMO)/demo.log
 	@$(PYTHON) demo/plot_cycle.py $(DEMO)/cycle.txt $(DEMO)/cycle.png
 	@echo "waveforms plotted in $(DEMO)/cycle.png"
+
+# Shortest bench of each block at the range crossings, outside CI. A missed row is printed, not fatal.
+crossings:
+	@mkdir -p build
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 | grep -E '^row' || echo "row $$bench: no result at $$corner"; \
+	done; done | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -14,6 +14,14 @@ xcmff vdd 0 en inp inn o1p_a o1n_a x1_a y2_b pb nb wrac_cmff
 xout vdd 0 en o1p_b o1n_b outp outn x1_b y2_a nb wrac_out
 xadc outp outn 0 adc_load
 
+* BOTTOM-PLATE DC ANCHORS
+* With the column switches open the bank bottom plates float, and an operating point left to the
+* leakage of the open switches fell back to ngspice's transient start. 1 MH to 0.65 V fixes their
+* DC level and is open above 1 kHz.
+vanchor anchor 0 0.65
+lanchor_r xsample.bot_r anchor 1meg
+lanchor_s xsample.bot_s anchor 1meg
+
 * CHIP SIDE
 vlow low 0 0
 vcol col 0 1.0

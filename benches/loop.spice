@@ -18,10 +18,10 @@ rtop top_src p_top 200
 xch vdd en gsel0 gsel1 p_rst p_top p_amp o1p o1p_b o1n o1n_b x1 x1 y2 y2 inp inn outp outn channel_probe
 
 * AMPLIFY-PHASE DC POINT
-* CF holds vcm - V* in the amplify phase. A 1 Gohm path with that shift sets the same DC point
-* and is negligible above 1 kHz.
-rdcp outp shiftp 1g
-rdcn outn shiftn 1g
+* CF holds vcm - V* in the amplify phase. A 1 MH path with that shift sets the same DC point
+* and is open above 1 kHz (6 Gohm).
+ldcp outp shiftp 1meg
+ldcn outn shiftn 1meg
 vdcp shiftp inp {vshift}
 vdcn shiftn inn {vshift}
 

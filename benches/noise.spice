@@ -19,18 +19,23 @@ rtop top_src p_top 200
 xch vdd en gsel0 gsel1 p_rst p_top p_amp o1p o1p o1n o1n x1 x1 y2 y2 inp inn outp outn channel_probe
 
 * AMPLIFY-PHASE DC POINT
-* CF holds vcm - V* in the amplify phase. A 10 Tohm path with that shift sets the same DC point
-* and adds no noise in the band.
-rdcp outp shiftp 10t noisy=0
-rdcn outn shiftn 10t noisy=0
+* CF holds vcm - V* in the amplify phase. A 1 MH path with that shift sets the same DC point, is
+* open above 1 kHz (6 Gohm) and makes no noise. A resistive path of 10 Tohm left the DC point to the
+* leakage of the open switches.
+ldcp outp shiftp 1meg
+ldcn outn shiftn 1meg
 vdcp shiftp inp {vshift}
 vdcn shiftn inn {vshift}
 
 * HELD CHARGE PROBE
-* When p_rst opens, the summing node keeps (CF + C + CP) v(in) - CF v(cf plate) on each side, and the
-* amplify phase turns that charge into CF times the output error. The probe weighs the two noise voltages
-* so, with nominal units: C = 2 pF per bank at gain 2, CF = 1 pF and CP = 0.3 pF.
-eheld held 0 value = {3.3 * (v(inp) - v(inn)) - (v(xch.xsample.cf_p) - v(xch.xsample.cf_n))}
+* When p_rst opens, each summing node keeps (CF + CP) v(in) - CF v(cf plate) plus the charge of every
+* bank unit, C (v(unit top) - v(bottom)). In the amplify phase the crowbar is a virtual ground for the
+* difference, so that charge over CF is the output error. The bottom plates float in reset and follow
+* the top plates, so the bank term takes both plates of each unit. Nominal units at gain 2: four
+* 0.5 pF units per bank, CF = 1 pF and CP = 0.3 pF.
+bheld held 0 v = 1.3 * (v(inp) - v(inn)) - (v(xch.xsample.cf_p) - v(xch.xsample.cf_n))
++ + 0.5 * (v(xch.xsample.top_r) + v(xch.xsample.unit_r0) + 2 * v(xch.xsample.unit_r1) - 4 * v(xch.xsample.bot_r))
++ - 0.5 * (v(xch.xsample.top_s) + v(xch.xsample.unit_s0) + 2 * v(xch.xsample.unit_s1) - 4 * v(xch.xsample.bot_s))
 rheld held 0 1k noisy=0
 
 * Input source for .noise alone.

@@ -2,37 +2,37 @@
 
 * INPUT PAIR
 * No tail: the input current is set by loop B through x1.
-xinp zp inp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ gm/Id near 14, 1.8 mS at 125 uA
-xinn zn inn vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ gm/Id near 14, 1.8 mS at 125 uA
+xinp zp inp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.25 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02 $ 2.5 mS at 200 uA, keeps fu with CC at 5 pF
+xinn zn inn vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.25 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02 $ 2.5 mS at 200 uA, keeps fu with CC at 5 pF
 
 * DIODE LOADS
-xzp zp zp vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36 $ gm/Id near 4.3, 0.3 of the input gm
-xzn zn zn vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36 $ gm/Id near 4.3, 0.3 of the input gm
+xzp zp zp vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=1 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ gm/Id near 3.5, 0.29 of the input gm
+xzn zn zn vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=1 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ gm/Id near 3.5, 0.29 of the input gm
 
 * CMFF DETECTOR
-xcmp cm1 zp vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ half copy
-xcmn cm1 zn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ half copy
+xcmp cm1 zp vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ half copy
+xcmn cm1 zn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ half copy
 * lvt keeps the diode's Vsg low enough for the copies to stay saturated at 1.62 V.
-xcmdiode cm1 cm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ gm/Id near 4.4, L = 2 for output resistance
+xcmdiode cm1 cm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 nf=6 ad=7.83 as=10.44 pd=55.74 ps=74.32 $ gm/Id near 3.8, L = 2 for output resistance
 
 * CMFF PUSH AND PULL
 * The push is drawn 6% under its diode. At B = 1 exactly it outran the pull at
 * ff, and the input CM path through o1 and the drivers became positive feedback.
-xpushp o1p cm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74 $ 34/36 of the diode
-xpushn o1n cm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=2 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74 $ 34/36 of the diode
-xpullp o1p zp vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36 $ B = 1 for the differential current
-xpulln o1n zn vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36 $ B = 1 for the differential current
+xpushp o1p cm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=51 l=2 nf=6 ad=7.395 as=9.86 pd=52.74 ps=70.32 $ 51/54 of the diode
+xpushn o1n cm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=51 l=2 nf=6 ad=7.395 as=9.86 pd=52.74 ps=70.32 $ 51/54 of the diode
+xpullp o1p zp vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=1 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ B = 1 for the differential current
+xpulln o1n zn vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=1 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ B = 1 for the differential current
 
 * STAGE-1 CMFB
-xpbp o1p pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 uA, gm 0.18 of the input gm
-xpbn o1n pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 uA, gm 0.18 of the input gm
-xy2p o1p y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the y2 diode, gm 0.14 of the input gm
-xy2n o1n y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the y2 diode, gm 0.14 of the input gm
+xpbp o1p pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 uA, gm 0.11 of the input gm
+xpbn o1n pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 uA, gm 0.11 of the input gm
+xy2p o1p y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the y2 diode, gm 0.09 of the input gm
+xy2n o1n y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the y2 diode, gm 0.09 of the input gm
 
 * X1 LINE FOR THE STAGE-2 LOADS
-xx1p x1 zp vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ half copy
-xx1n x1 zn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ half copy
-xx1diode x1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=15.95 as=17.4 pd=116.38 ps=126.96 $ 22 fingers against 72 in each load
+xx1p x1 zp vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ half copy
+xx1n x1 zn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ half copy
+xx1diode x1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02 $ 36 fingers against 72 in each load
 
 * POWER-DOWN
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static

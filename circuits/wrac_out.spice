@@ -12,12 +12,23 @@ xloadn outn x1 vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=72 ad=52.2 as=53.6
 xdetp cm2 o1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one driver finger
 xdetn cm2 o1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one driver finger
 xcm2diode cm2 cm2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ low Vsg keeps the detector saturated at 1.62 V
-xy2src y2 cm2 vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 nf=6 ad=3.915 as=5.22 pd=28.74 ps=38.32 $ ratio 0.675 sets 400 uA per driver at tt
+xy2src y2 cm2 vdd vdd sky130_fd_pr__pfet_01v8 w=24.8 l=1 nf=6 ad=3.596 as=4.795 pd=26.54 ps=35.38 $ ratio 0.62 sets near 400 uA per driver at tt
 xy2diode y2 y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches the stage-1 CMFB pull
 
 * MILLER CC AND RZ
-* Each CC is six 0.5 pF units with the met3 plate on the output, which keeps
-* the larger plate stray off o1.
+* Each CC is ten 0.5 pF units (5 pF), sized for the noise held when p_rst
+* opens. The met3 plate is on the output, which keeps the larger plate stray
+* off o1.
+* Units 7 to 10 stand ahead of the first six, so that the lines around RZ keep
+* the context of the miller_wrong_side fault patch.
+xccp7 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp8 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp9 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp10 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn7 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn8 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn9 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn10 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccp1 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccp2 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccp3 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -40,8 +51,8 @@ xupcm2 cm2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xdny2 y2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
 
 * PLATE STRAY AND WIRE LOAD
-cstp outp vss 60f $ estimated met3 plate stray, 10 fF per unit
-cstn outn vss 60f $ estimated met3 plate stray, 10 fF per unit
+cstp outp vss 100f $ estimated met3 plate stray, 10 fF per unit
+cstn outn vss 100f $ estimated met3 plate stray, 10 fF per unit
 cwoutp outp vss 10f $ estimated wire load
 cwoutn outn vss 10f $ estimated wire load
 cwccp ccp vss 5f $ estimated wire load
