@@ -2,7 +2,7 @@ WRAC rejection of a 1 MHz supply tone, gain 2, against a quiet run of the same s
 .include channel_tb.spice
 .param vdd=1.8 vpix=1.8
 .param fd_reset=1.4 fd_mid=0.22 tone=0
-.options reltol=1e-4
+.options reltol=1e-6
 
 vsup vdd 0 dc {vdd} sin({vdd} {tone} 1meg)
 vvpix vpix 0 {vpix}
@@ -15,7 +15,7 @@ xtb vdd vpix en gsel0 gsel1 rlevel slevel col outp outn channel_tb
 
 .control
 * QUIET RUN
-tran 0.1n 1200n
+tran 0.1n 1200n 0 0.03n
 let vd = v(outp) - v(outn)
 compose quiet values 0 0 0 0 0
 let k = 1
@@ -32,7 +32,7 @@ let quiet_out = tran1.quiet
 * Five cycles span one period of the tone, so every phase of it meets the two clamp instants.
 alterparam tone=0.05
 reset
-tran 0.1n 1200n
+tran 0.1n 1200n 0 0.03n
 let vd = v(outp) - v(outn)
 let worst = 0
 let k = 1

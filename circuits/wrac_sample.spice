@@ -42,30 +42,36 @@ xcf_n1    inn cf_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 ; 0.5 pF unit
 xsel_r0_n  unit_r0 gsel0 top_r vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; 0.5 pF unit, tau under 1 ns with the clamp
 xsel_r0_p  unit_r0 gsel0_b top_r vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; carries vcm at ss
 xtie_r0_n  unit_r0 gsel0_b bot_r vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static short, small
-xtie_r0_p  unit_r0 gsel0 bot_r vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; static short, small
+xtie_r0_p  unit_r0 gsel0 bot_r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static short, its n-well couples vdd to bot_r
 xsel_r1_n  unit_r1 gsel1 top_r vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; 1 pF unit, twice the 0.5 pF switch
 xsel_r1_p  unit_r1 gsel1_b top_r vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 ; carries vcm at ss
 xtie_r1_n  unit_r1 gsel1_b bot_r vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static short, small
-xtie_r1_p  unit_r1 gsel1 bot_r vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; static short, small
+xtie_r1_p  unit_r1 gsel1 bot_r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static short, its n-well couples vdd to bot_r
 xsel_s0_n  unit_s0 gsel0 top_s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; matches CR
 xsel_s0_p  unit_s0 gsel0_b top_s vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; matches CR
 xtie_s0_n  unit_s0 gsel0_b bot_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches CR
-xtie_s0_p  unit_s0 gsel0 bot_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches CR
+xtie_s0_p  unit_s0 gsel0 bot_s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
 xsel_s1_n  unit_s1 gsel1 top_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; matches CR
 xsel_s1_p  unit_s1 gsel1_b top_s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 ; matches CR
 xtie_s1_n  unit_s1 gsel1_b bot_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches CR
-xtie_s1_p  unit_s1 gsel1 bot_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches CR
+xtie_s1_p  unit_s1 gsel1 bot_s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
 
 * COLUMN SWITCHES
+* The PMOS has its bank node on the four inner drain strips, so only half the n-well junction loads the floating bottom node. That junction couples vdd into the held sample.
 xcol_r_n  col p_shr bot_r vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 ; 370 ohm worst at ss, 0.74 ns on 2 pF
-xcol_r_p  col p_shr_b bot_r vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.6 ps=100.6 ; alone above 0.9 V at ss
+xcol_r_p  bot_r p_shr_b col vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9 ; alone above 0.9 V at ss
 xcol_s_n  col p_shs bot_s vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 ; matches CR
-xcol_s_p  col p_shs_b bot_s vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.6 ps=100.6 ; matches CR
+xcol_s_p  bot_s p_shs_b col vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9 ; matches CR
 
 * COLUMN SWITCH DUMMIES
 * Each dummy turns on as its col switch turns off and takes back the signal-dependent part of the TG channel charge, because the floating bottom node holds the sample after p_top. The NMOS alone is used, since a PMOS dummy would be on in one bank and off in the other during p_top.
-xdum_r    bot_r p_shr_b bot_r vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 ; zero gain error at tt, gain 2
-xdum_s    bot_s p_shs_b bot_s vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 ; matches CR
+xdum_r    bot_r p_shr_b bot_r vss sky130_fd_pr__nfet_01v8_lvt w=18.5 l=0.35 nf=4 ad=5.37 as=5.37 pd=39.3 ps=39.3 ; centres the gain 2 error between ss_cold and ff_hot
+xdum_s    bot_s p_shs_b bot_s vss sky130_fd_pr__nfet_01v8_lvt w=18.5 l=0.35 nf=4 ad=5.37 as=5.37 pd=39.3 ps=39.3 ; matches CR
+
+* COLUMN SIDE DUMMIES
+* The pixel's transfer pulse follows p_shr by 1.4 ns, so the column is still recovering from the CR switch's release when FD is isolated. The NMOS release scales with vdd, and this dummy takes it back on the column side. Without it a supply step moves the transferred signal level.
+xcdum_r   col p_shr_b col vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; half the col NMOS, trimmed on the supply tone
+xcdum_s   col p_shs_b col vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; matches CR
 
 * TOP PLATE CLAMPS
 * PMOS alone, because its channel charge follows vcm and not vdd.
@@ -93,9 +99,8 @@ xcfa_n_n  cf_n p_amp outn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=9.
 xcfa_n_p  cf_n p_amp_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6 ; matches outp side
 
 * CROWBAR
-* Kept small, because the channel charge it draws when it closes moves the crowbar node and with it the output CM.
-xbar_n    bot_r p_amp bot_s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 ; 150 ohm at 0.39 V
-xbar_p    bot_r p_amp_b bot_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 ; crowbar level near 1 V at ff
+* NMOS alone. A PMOS here puts its n-well junctions and its p_amp_b gate, both at vdd through the hold, on the floating bottom nodes. The channel charge drawn when the crowbar closes moves the output CM, so it stays small.
+xbar_n    bot_r p_amp bot_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; 1.5 times the old NMOS, to make up for the PMOS half
 
 * MIM MET3 PLATE STRAYS (estimated)
 cst_r_base  bot_r vss 10f

@@ -10,7 +10,7 @@ The push and its diode, and the pull and its diode, sit at different drain volta
 
 ## Fix
 
-- The push mirrors are 34 um against the 36 um detector diode, so the CM push is about 6% weaker than the pull and the third path has negative sign at every corner. The push carries the CM current only, so the differential path keeps B = 1.
+- The push mirrors are drawn at 0.944 of the detector diode (34 um against 36 um here, 51 um against 54 um since the first stage was widened for noise), so the CM push is about 6% weaker than the pull and the third path has negative sign at every corner. The push carries the CM current only, so the differential path keeps B = 1.
 - Push and detector diode are at L = 2 um, which halves the drain-voltage error.
 - The `pb` push and `y2` pull carry 40 uA, so the remaining imbalance moves the driver current less. The `y2` source mirror is 0.675 of the stage-2 detector diode, which brings the drivers back to about 400 uA at tt.
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first netlist of `wrac_sample` followed the plan directly: gain-select switches between each optional unit's bottom plate and the bank's bottom node, and a plain lvt TG from `col` to each bottom node. With a behavioural OTA stand-in, a 0.46 V CDS step gave a gain error of +5.8% at gain 2 and +7.6% at gain 0.5 at tt, and +2.8% to +4.1% at ss 1.62 V 0 C. The output CM also missed `vcm` by up to 16 mV at gain 2.
+The first netlist of `wrac_sample` followed the architecture directly: gain-select switches between each optional unit's bottom plate and the bank's bottom node, and a plain lvt TG from `col` to each bottom node. With a behavioural OTA stand-in, a 0.46 V CDS step gave a gain error of +5.8% at gain 2 and +7.6% at gain 0.5 at tt, and +2.8% to +4.1% at ss 1.62 V 0 C. The output CM also missed `vcm` by up to 16 mV at gain 2.
 
 ## Cause
 
