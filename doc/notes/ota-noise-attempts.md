@@ -78,3 +78,7 @@ The amplify-phase .noise is also fragile. Its DC point rests on a 10 Tohm path, 
 With the bench as written, 350 uV is out of reach by changes to the OTA. In the final state the `wrac_sample` switches alone put 331 uV into the held term at tt, and with a noiseless OTA the row would still read sqrt(141² + 331² + 53²) = 363 uV. The best figure reached is 505.4 uV at tt and 527.0 uV at ff (bench `noise`, schematic). A further step (attempt 7) costs settling, and each step in CC buys only the square root of its ratio on the OTA's share.
 
 If the bench probe is corrected as above, the same circuit reads 234 uV at tt and 250 uV at ff_hot, and the first cut already read 262 uV and 284 uV. The probe belongs to the bench, so it was not changed here.
+
+## Bench after the probe change
+
+The `noise` bench now uses the bank-charge probe, with the charge of each unit taken from its own top plate, and it holds the amplify-phase DC point through 1 MH inductors in place of the 10 Tohm path. With the kept state above it reads 324.7 uV at tt and 342.3 uV at ff (sign-off run at commit d395210, schematic), so the row is met with 8 uV of margin at ff. The amplify term is 232 uV at tt there, not the 53 uV of the table above. The smaller figure came from an amplify-phase operating point that fell back to ngspice's transient start.

@@ -72,4 +72,4 @@ The supply moves by up to 12.5 mV between the two sampling instants, so the col 
 - a col switch without a PMOS on the bottom node, such as a bootstrapped NMOS;
 - transfer timing in the bench pixel that leaves the column settled after `p_shr` falls.
 
-The bench itself must also be made able to resolve 50 dB (a tighter `reltol` and a maximum time step, as in the scratch deck) before the row can be judged.
+The `psrr` bench now runs at `reltol=1e-6` with a 30 ps maximum step, as the scratch deck did. On the final netlist it reads 41.3 to 44.1 dB over the 20 mismatch samples at tt (sign-off run at commit d395210, schematic), so the row stays open.
