@@ -19,21 +19,16 @@ class ReadColumns(unittest.TestCase):
         self.assertEqual(outp, [0.86, 1.2])
         self.assertEqual(outn, [0.85, 0.6])
 
-    def test_short_row_fails(self):
-        with self.assertRaises(ValueError):
-            plot_cycle.read_columns(CASES / "cycle_short_row.txt")
-
-    def test_garbled_number_fails(self):
-        with self.assertRaises(ValueError):
-            plot_cycle.read_columns(CASES / "cycle_garbled.txt")
-
-    def test_empty_file_fails(self):
-        with self.assertRaises(ValueError):
-            plot_cycle.read_columns(CASES / "cycle_empty.txt")
-
-    def test_missing_file_fails(self):
-        with self.assertRaises(OSError):
-            plot_cycle.read_columns(CASES / "no_such_file.txt")
+    def test_bad_inputs_fail(self):
+        cases = {
+            "cycle_short_row.txt": ValueError,
+            "cycle_garbled.txt": ValueError,
+            "cycle_empty.txt": ValueError,
+            "no_such_file.txt": OSError,
+        }
+        for name, error in cases.items():
+            with self.subTest(name=name), self.assertRaises(error):
+                plot_cycle.read_columns(CASES / name)
 
     def test_plot_written(self):
         with tempfile.TemporaryDirectory() as folder:

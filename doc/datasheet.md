@@ -11,7 +11,7 @@ The amplifier is a two-stage pseudo-differential OTA with no tail source. Stage 
 | Pin | Direction | Description |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V, shared with the compression logic |
-| `col` | in | column line from the pixel source follower, 0.35 to 1.2 V |
+| `col` | in | column line from the pixel source follower, 0.35 to 1.2 V (the reset-level sweep of bench `cmsweep` reaches 1.25 V at tt, and its rows hold there) |
 | `vcm` | in | 0.9 V reference from the ADC, used as top-plate clamp level and output common mode |
 | `iref` | in | 10 uA into the pin from the chip's reference |
 | `en` | in | high: active; low: every branch off |
