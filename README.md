@@ -57,6 +57,8 @@ On a fresh machine with the tools listed below, two commands cover the work:
     make demo    # five pixels through the channel at tt; prints the outputs and writes build/demo/cycle.png
     make test    # signoff run on every configuration in signoff/, then the open items
 
+The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f224c, from the schematic netlists at tt. It shows the column line and both outputs over a settling cycle, a dark pixel and pixels at a third, two thirds and all of full scale.
+
 `make test` is what CI runs (.ci/run, which first installs the Debian packages it needs). Its verdict is the last line of each `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints.
 
 ## Tools
