@@ -5,14 +5,36 @@
 .include adc_load.spice
 
 * Channel with static phases for small-signal benches. Each net between the OTA blocks comes out
-* as a driving side (a) and a receiving side (b), so that a deck can open one loop there.
-.subckt channel_probe vdd en gsel0 gsel1 p_rst p_top p_amp o1p_a o1p_b o1n_a o1n_b x1_a x1_b y2_a y2_b
-+ inp inn outp outn
+* as a driving side (a) and a receiving side (b), so that a deck can open one loop there. The deck's
+* parameters rst, amp, g0, g1 and vshift set the phase, the gain code and the amplify-phase DC point.
+.subckt channel_probe vdd o1p_a o1p_b o1n_a o1n_b x1_a x1_b y2_a y2_b inp inn outp outn
 xbias vdd 0 iref en pb nb wrac_bias
 xsample vdd 0 col vcm gsel0 gsel1 p_rst low low low low p_top p_amp inp inn outp outn wrac_sample
 xcmff vdd 0 en inp inn o1p_a o1n_a x1_a y2_b pb nb wrac_cmff
 xout vdd 0 en o1p_b o1n_b outp outn x1_b y2_a nb wrac_out
 xadc outp outn 0 adc_load
+
+* STATIC PHASES AND GAIN CODE
+ven en 0 {vdd}
+vg0 g0_src 0 {g0 * vdd}
+vg1 g1_src 0 {g1 * vdd}
+vrst rst_src 0 {rst * vdd}
+vamp amp_src 0 {amp * vdd}
+vtop top_src 0 {vdd}
+rg0 g0_src gsel0 200
+rg1 g1_src gsel1 200
+rrst rst_src p_rst 200
+ramp amp_src p_amp 200
+rtop top_src p_top 200
+
+* AMPLIFY-PHASE DC POINT
+* CF holds vcm - V* in the amplify phase. A 1 MH path with that shift sets the same DC point, is
+* open above 1 kHz (6 Gohm) and makes no noise. A resistive path of 10 Tohm left the DC point to the
+* leakage of the open switches.
+ldcp outp shiftp 1meg
+ldcn outn shiftn 1meg
+vdcp shiftp inp {vshift}
+vdcn shiftn inn {vshift}
 
 * BOTTOM-PLATE DC ANCHORS
 * With the column switches open the bank bottom plates float, and an operating point left to the

@@ -4,26 +4,7 @@ WRAC differential loop gain in the reset and amplify phases at every gain
 .param rst=1 amp=0 g0=1 g1=1 vshift=0
 
 vsup vdd 0 {vdd}
-ven en 0 {vdd}
-vg0 g0_src 0 {g0 * vdd}
-vg1 g1_src 0 {g1 * vdd}
-vrst rst_src 0 {rst * vdd}
-vamp amp_src 0 {amp * vdd}
-vtop top_src 0 {vdd}
-rg0 g0_src gsel0 200
-rg1 g1_src gsel1 200
-rrst rst_src p_rst 200
-ramp amp_src p_amp 200
-rtop top_src p_top 200
-xch vdd en gsel0 gsel1 p_rst p_top p_amp o1p o1p_b o1n o1n_b x1 x1 y2 y2 inp inn outp outn channel_probe
-
-* AMPLIFY-PHASE DC POINT
-* CF holds vcm - V* in the amplify phase. A 1 MH path with that shift sets the same DC point
-* and is open above 1 kHz (6 Gohm).
-ldcp outp shiftp 1meg
-ldcn outn shiftn 1meg
-vdcp shiftp inp {vshift}
-vdcn shiftn inn {vshift}
+xch vdd o1p o1p_b o1n o1n_b x1 x1 y2 y2 inp inn outp outn channel_probe
 
 * DIFFERENTIAL PROBE AT O1
 vinjp o1p_b o1p dc 0 ac 0.5
