@@ -19,28 +19,26 @@ xy2diode y2 y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8
 * Each CC is ten 0.5 pF units (5 pF), sized for the noise held when p_rst
 * opens. The met3 plate is on the output, which keeps the larger plate stray
 * off o1.
-* Units 7 to 10 stand ahead of the first six, so that the lines around RZ keep
-* the context of the miller_wrong_side fault patch.
-xccp7 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xccp8 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xccp9 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xccp10 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xccn7 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xccn8 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xccn9 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xccn10 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccp1 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccp2 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccp3 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccp4 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccp5 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccp6 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp7 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp8 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp9 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp10 ccp outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccn1 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccn2 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccn3 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccn4 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccn5 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccn6 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn7 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn8 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn9 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn10 ccn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xrzp ccp o1p vss sky130_fd_pr__res_high_po_2p85 l=2.75 $ 456 ohm at tt, zero near the p_rst second pole
 xrzn ccn o1n vss sky130_fd_pr__res_high_po_2p85 l=2.75 $ 456 ohm at tt, zero near the p_rst second pole
 
