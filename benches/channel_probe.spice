@@ -3,6 +3,7 @@
 .include ../circuits/wrac_cmff.spice
 .include ../circuits/wrac_out.spice
 .include adc_load.spice
+.include reference.spice
 
 * Channel with static phases for small-signal benches. Each net between the OTA blocks comes out
 * as a driving side (a) and a receiving side (b), so that a deck can open one loop there. The deck's
@@ -12,7 +13,7 @@ xbias vdd 0 iref en pb nb wrac_bias
 xsample vdd 0 col vcm gsel0 gsel1 p_rst low low low low p_top p_amp inp inn outp outn wrac_sample
 xcmff vdd 0 en inp inn o1p_a o1n_a x1_a y2_b pb nb wrac_cmff
 xout vdd 0 en o1p_b o1n_b outp outn x1_b y2_a nb wrac_out
-xadc outp outn 0 adc_load
+xadc vdd 0 outp outn vdd 0 vdd adc_load
 
 * STATIC PHASES AND GAIN CODE
 ven en 0 {vdd}
@@ -50,5 +51,5 @@ vcol col 0 1.0
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 50
 cvcm vcm 0 1n
-iiref vdd iref 10u
+xref vdd 0 iref reference
 .ends channel_probe

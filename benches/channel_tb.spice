@@ -1,13 +1,14 @@
 .include ../circuits/wrac.spice
 .include pixel4t.spice
 .include adc_load.spice
+.include reference.spice
 
 * Bench around one channel: pixel, ADC load, vcm and iref as the chip gives them.
 * Phase drivers are the timing generator's buffers, so their high level rides on vdd.
 .subckt channel_tb vdd vpix en gsel0 gsel1 rlevel slevel col outp outn params: fast=0
 xdut vdd 0 col vcm iref en gsel0 gsel1 p_rst p_shr_e p_shr p_shs_e p_shs p_top p_amp outp outn wrac
 xpixel vpix 0 col rst tx sel rlevel slevel nbias pixel4t
-xadc outp outn 0 adc_load
+xadc vdd 0 outp outn adc_track adc_track_b adc_bottom adc_load
 
 * VCM REFERENCE
 * Worst source allowed on the pin: 50 ohm with 1 nF of decoupling.
@@ -16,7 +17,7 @@ rvcm vcm_src vcm 50
 cvcm vcm 0 1n
 
 * REFERENCE CURRENT
-iiref vdd iref 10u
+xref vdd 0 iref reference
 
 * PIXEL CONTROL
 * Pixel gates are boosted to 3.3 V, and the column sink mirrors 15 uA.
@@ -43,6 +44,17 @@ xd_shs_e vdd u_shs_e p_shs_e phase_driver
 xd_shs vdd u_shs p_shs phase_driver
 xd_top vdd u_top p_top phase_driver
 xd_amp vdd u_amp p_amp phase_driver
+
+* ADC SAMPLING
+* The ADC's sampling edge (its bottom-plate switch) opens 2 ns before p_top and p_amp fall, and its
+* track switch 1 ns later. The held charge is then the output at that edge, which is where the
+* benches read the output, and the later edges cannot reach it.
+vu_bottom u_bottom 0 pulse(0 1 {fast ? 0.25n : 0.5n} 0.3n 0.3n {fast ? 96.45n : 195.2n} {fast ? 100n : 200n})
+vu_track u_track 0 pulse(0 1 {fast ? 0.25n : 0.5n} 0.3n 0.3n {fast ? 97.45n : 196.2n} {fast ? 100n : 200n})
+vu_track_b u_track_b 0 pulse(1 0 {fast ? 0.25n : 0.5n} 0.3n 0.3n {fast ? 97.45n : 196.2n} {fast ? 100n : 200n})
+xd_bottom vdd u_bottom adc_bottom phase_driver
+xd_track vdd u_track adc_track phase_driver
+xd_track_b vdd u_track_b adc_track_b phase_driver
 .ends channel_tb
 
 .subckt phase_driver vdd unit out

@@ -74,7 +74,8 @@ foreach gain_case 0 1 2
       if abs(loop_phase[0]) > 90
         let cm_pm_deg = -180
       end
-      print cm_pm_deg
+      let cm_crossover_mhz = unity_hz / 1e6
+      print cm_pm_deg cm_crossover_mhz
     end
   end
 end

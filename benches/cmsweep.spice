@@ -34,7 +34,7 @@ let k = 1
 while k < 10
   let t_reset = k * 200n + 39.5n
   let t_signal = k * 200n + 79.5n
-  let t_out = k * 200n + 197n
+  let t_out = k * 200n + 196n
   meas tran col_reset find v(col) at=$&t_reset
   meas tran col_signal find v(col) at=$&t_signal
   meas tran out find vd at=$&t_out

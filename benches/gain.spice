@@ -20,10 +20,10 @@ let vd = v(outp) - v(outn)
 * CDS INPUTS AND OUTPUTS
 meas tran reset_low find v(col) at=239.5n
 meas tran signal_low find v(col) at=279.5n
-meas tran out_low find vd at=397n
+meas tran out_low find vd at=396n
 meas tran reset_high find v(col) at=439.5n
 meas tran signal_high find v(col) at=479.5n
-meas tran out_high find vd at=597n
+meas tran out_high find vd at=596n
 
 * SLOPE AND INTERCEPT
 let in_low = reset_low - signal_low

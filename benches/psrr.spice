@@ -20,7 +20,7 @@ let vd = v(outp) - v(outn)
 compose quiet values 0 0 0 0 0
 let k = 1
 while k < 6
-  let t_out = k * 200n + 197n
+  let t_out = k * 200n + 196n
   meas tran out find vd at=$&t_out
   let quiet[k - 1] = out
   let k = k + 1
@@ -37,7 +37,7 @@ let vd = v(outp) - v(outn)
 let worst = 0
 let k = 1
 while k < 6
-  let t_out = k * 200n + 197n
+  let t_out = k * 200n + 196n
   meas tran out find vd at=$&t_out
   let drift = abs(out - quiet_out[k - 1])
   if drift > worst

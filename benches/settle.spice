@@ -19,10 +19,10 @@ tran 0.1n 400n
 
 * SETTLING
 let vd = v(outp) - v(outn)
-meas tran vfinal find vd at=397n
+meas tran vfinal find vd at=396n
 let tol = 1e-3 * abs(vfinal)
 let verr = abs(vd - vfinal)
-meas tran tsettled when verr=$&tol cross=last from=300n to=397n
+meas tran tsettled when verr=$&tol cross=last from=300n to=396n
 let settle_ns = (tsettled - 300n) * 1e9
 print settle_ns
 

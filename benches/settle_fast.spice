@@ -19,10 +19,10 @@ tran 0.1n 200n
 
 * SETTLING
 let vd = v(outp) - v(outn)
-meas tran vfinal find vd at=198n
+meas tran vfinal find vd at=197n
 let tol = 1e-3 * abs(vfinal)
 let verr = abs(vd - vfinal)
-meas tran tsettled when verr=$&tol cross=last from=150n to=198n
+meas tran tsettled when verr=$&tol cross=last from=150n to=197n
 let settle_ns = (tsettled - 150n) * 1e9
 print settle_ns
 

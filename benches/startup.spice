@@ -1,6 +1,7 @@
 WRAC start-up from en rising and from a supply ramp, every node at 0 V, held in reset
 .include ../circuits/wrac.spice
 .include adc_load.spice
+.include reference.spice
 .param vdd=1.8 ramp=0
 
 * SUPPLY AND ENABLE
@@ -27,11 +28,11 @@ rg1 rst_drive gsel1 200
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 50
 cvcm vcm 0 1n
-iiref vdd iref 10u
+xref vdd 0 iref reference
 vcol col 0 1.0
 
 xdut vdd 0 col vcm iref en gsel0 gsel1 p_rst p_shr_e p_shr p_shs_e p_shs p_top p_amp outp outn wrac
-xadc outp outn 0 adc_load
+xadc vdd 0 outp outn rst_drive 0 rst_drive adc_load
 
 .control
 foreach case 0 1
@@ -62,6 +63,11 @@ foreach case 0 1
   end
   let idle_ma = isup_final * 1e3
   print idle_ma
+
+* The reference keeps sourcing while en is low, and the pin must stay near ground.
+  if $case = 0
+    meas tran iref_off_v find v(iref) at=45n
+  end
   print startup_ns
 end
 .endc

@@ -5,9 +5,10 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, static
 
 * REFERENCE DIODE
-* The series switch opens the iref path in power-down, so the pin rises to the
-* source's compliance and the 10 uA stops.
+* In power-down the series switch opens and iref is diverted to vss, so the pin stays near ground
+* instead of rising to the reference's compliance.
 xswref iref en nb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mV drop at 10 uA
+xdivert iref enb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mV at 10 uA while off
 xdiode nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same W/L per finger as the pb mirror
 
 * PB LINE

@@ -27,7 +27,7 @@ echo "pixel  col_reset_V  col_signal_V  cds_V  output_V  ideal_V"
 foreach pixel 1 2 3 4
   let t_reset = $pixel * 200n + 39.5n
   let t_signal = $pixel * 200n + 79.5n
-  let t_out = $pixel * 200n + 197n
+  let t_out = $pixel * 200n + 196n
   meas tran col_reset find v(col) at=$&t_reset
   meas tran col_signal find v(col) at=$&t_signal
   meas tran out find vd at=$&t_out
