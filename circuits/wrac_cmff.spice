@@ -24,15 +24,17 @@ xpullp o1p zp vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=1 nf=2 ad=1.218 as=2.436 p
 xpulln o1n zn vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=1 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ B = 1 for the differential current
 
 * STAGE-1 CMFB
-xpbp o1p pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 uA, gm 0.11 of the input gm
-xpbn o1n pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 uA, gm 0.11 of the input gm
-xy2p o1p y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the y2 diode, gm 0.09 of the input gm
-xy2n o1n y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the y2 diode, gm 0.09 of the input gm
+* Loop A's gain is set by the y2 pull current, so the pb push runs 80 uA. At 40 uA loop A
+* crossed over near 1.6 MHz at ss_hot, and a 30% rise in stage current broke it there.
+xpbp o1p pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 80 uA at high Vov, gm 0.15 of the input gm
+xpbn o1n pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 80 uA at high Vov, gm 0.15 of the input gm
+xy2p o1p y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice the y2 diode, about 70 uA
+xy2n o1n y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice the y2 diode, about 70 uA
 
 * X1 LINE FOR THE STAGE-2 LOADS
-xx1p x1 zp vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ half copy
-xx1n x1 zn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ half copy
-xx1diode x1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02 $ 36 fingers against 72 in each load
+xx1p x1 zp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ quarter copy, saves 100 uA
+xx1n x1 zn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ quarter copy, saves 100 uA
+xx1diode x1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ 18 fingers against 72 in each load
 
 * POWER-DOWN
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static
