@@ -14,7 +14,7 @@ The amplifier is a two-stage pseudo-differential OTA with no tail source. Stage 
 | `col` | in | column line from the pixel source follower, 0.35 to 1.2 V (the reset-level sweep of bench `cmsweep` reaches 1.25 V at tt, and its rows hold there) |
 | `vcm` | in | 0.9 V reference from the ADC, used as top-plate clamp level and output common mode |
 | `iref` | in | 10 uA into the pin from the chip's reference |
-| `en` | in | high: active; low: every branch off |
+| `en` | in | high: active; low: every branch off, and `iref` is diverted to `vss` |
 | `gsel0`, `gsel1` | in | static gain select: 00 gives 0.5, 10 gives 1, 11 gives 2 (01 gives 1.5 and is not supported) |
 | `p_rst`, `p_shr_e`, `p_shr`, `p_shs_e`, `p_shs`, `p_top`, `p_amp` | in | phases, active high, full swing on `vdd` |
 | `outp`, `outn` | out | differential output, common mode 0.9 V, 0 to +1 V differential full scale, into 2 pF per side |
@@ -31,7 +31,9 @@ The amplifier is a two-stage pseudo-differential OTA with no tail source. Stage 
 | `p_top` | 82 to 198 | 40 to 99 | CR top plate to `inp`, CS top plate to `inn` |
 | `p_amp` | 100 to 198 | 50 to 99 | crowbar between the bottom plates, CF output plates to the outputs |
 
-The pixel's reset pulse must end before `p_shr` rises, and its transfer pulse falls at 43 ns (21 ns at 10 MS/s). The ADC samples the output between 180 and 198 ns. Each top-plate switch opens 2 ns before its bottom-plate switch.
+The pixel's reset pulse must end before `p_shr` rises, and its transfer pulse falls at 43 ns (21 ns at 10 MS/s). Each top-plate switch opens 2 ns before its bottom-plate switch.
+
+The ADC's sampling edge must come at 196 ns (97 ns at 10 MS/s), 2 ns before `p_top` and `p_amp` fall, because 0.2 ns of skew between that edge and the falls moves the output by 4 to 5 mV. Its 2 pF per side must be connected through the whole amplify phase up to that edge. The testbench ADC tracks from 0.5 ns, opens its bottom-plate switch at 196 ns and its track switch at 197 ns, so the charge it holds is the output at 196 ns, and every transient figure is read there.
 
 ## Requirements on the surroundings
 
@@ -43,7 +45,7 @@ The channel meets its rows only with the following drive, and every testbench us
 | pixel follower | gm of at least 1 mS, Vgs at most 0.35 V at 150 uA | native nfet_03v3_nvt, 40/0.65 |
 | column line | about 1 pF | 1 pF |
 | `vcm` source | at most 50 ohm, with at most 1 nF of decoupling | 50 ohm and 1 nF |
-| `iref` | 10 uA | ideal 10 uA source |
+| `iref` | 10 uA sourced into the pin, compliance up to at least 1.2 V | PMOS mirror from `vdd`, 4/2 um |
 | ADC load | 2 pF per side | four 0.5 pF MIM units per side |
 
 The column must settle a falling step of 0.5 V on about 3.1 pF (line, bank and strays) to 0.05% within the 36 ns of `p_shs`. A typical 10 to 20 uA pixel bias slews too slowly for this, which is why the column current and the follower gm are requirements on the pixel. The follower's Vgs limit keeps `col` above 0.35 V for a full-scale signal at the lowest reset level of the floating diffusion (1.2 V). Below 0.35 V the signal bank's bottom plate is pulled under `vss` when the top plates are joined to the OTA.
