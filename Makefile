@@ -6,7 +6,7 @@ CROSSING_CORNERS := ss_cold ff_hot_lowsupply ss_cold_highsupply ff_passives_high
 CROSSING_BENCHES := gain loop cmloop startup
 DEMO := build/demo
 
-.PHONY: test demo crossings clean
+.PHONY: test demo crossings layout clean
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
@@ -29,6 +29,12 @@ crossings:
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 | grep -E '^row' || echo "row $$bench: no result at $$corner"; \
 	done; done | tee build/crossings.log
+
+layout:
+	@mkdir -p build/layout
+	@for script in layout/*.tcl; do \
+		(cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../$$script </dev/null) || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -44,11 +44,4 @@ xupx1 x1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xdno1p o1p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
 xdno1n o1n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
 
-* WIRE LOAD
-cwzp zp vss 3f $ estimated wire load
-cwzn zn vss 3f $ estimated wire load
-cwcm1 cm1 vss 5f $ estimated wire load
-cwo1p o1p vss 5f $ estimated wire load
-cwo1n o1n vss 5f $ estimated wire load
-cwx1 x1 vss 10f $ estimated wire load
 .ends wrac_cmff
