@@ -81,11 +81,13 @@ proc partner {name} {
     lindex $::pairs [expr {$index ^ 1}]
 }
 
-proc abba {a b} {
-    if {$::count($a) != $::count($b) || $::count($a) % 2} { error "$a and $b need equal, even unit counts" }
-    set order {}
-    for {set i 0} {$i < $::count($a) / 2} {incr i} { lappend order $a $b $b $a }
-    return $order
+# Common-centroid order of two devices: ABBA groups on the left half, and the
+# right half turned through 180 degrees with the sides swapped.
+proc centroid {a b} {
+    set units $::count($a)
+    if {$units != $::count($b) || $units % 2} { error "$a and $b need equal, even unit counts" }
+    set groups [lrepeat [expr {($units + 3) / 4}] $a $b $b $a]
+    mirror [lrange [concat {*}$groups] 0 [expr {$units - 1}]]
 }
 
 proc repeat {name times} { lrepeat $times $name }
@@ -102,9 +104,39 @@ proc request {net y x0 x1} { lappend ::tracks [list $net $y $x0 $x1] }
 
 proc rail_of {model} { expr {[string match pfet* $model] ? "vdd" : "vss"} }
 
+proc side_of {net} { expr {[dict exists $::sides $net] ? [dict get $::sides $net] : ""} }
+
+proc net_partner {net} {
+    foreach {p n} {inp inn zp zn o1p o1n} {
+        if {$net eq $p} { return $n }
+        if {$net eq $n} { return $p }
+    }
+    return $net
+}
+
+# Orders a row's tracks from the bottom up: one side's nets, the shared nets,
+# then the other side's partners in mirrored order.
+proc arrange {nets} {
+    set low {}
+    set middle {}
+    set high {}
+    foreach net $nets {
+        switch -- [side_of $net] { p { lappend low $net } n {} default { lappend middle $net } }
+    }
+    foreach net [lreverse $low] { if {[net_partner $net] in $nets} { lappend high [net_partner $net] } }
+    foreach net $nets { if {[side_of $net] eq "n" && $net ni $high} { lappend high $net } }
+    set rail [lsearch -inline -regexp $middle {^(vdd|vss)$}]
+    if {[llength $low] && $rail ne ""} {
+        set middle [concat $rail [lsearch -all -inline -not -exact $middle $rail] $rail]
+    }
+    concat $low $middle $high
+}
+
 # Places one row of units centred on x = 0 above the current cursor and wires
 # every strip and gate to a horizontal metal2 track. Wide rows carry their
-# source and drain tracks over the diffusion; small rows jog them out below.
+# source and drain tracks over the diffusion, small rows jog them out below.
+# The p side's gate tracks lie below the row and the n side's above, so the
+# row turned through 180 degrees swaps the sides.
 proc row {order {kind wide}} {
     global device unit_gap track_pitch small_slot cursor
     incr ::row_index
@@ -114,12 +146,13 @@ proc row {order {kind wide}} {
     set height 0
     set gates {}
     set terminals {}
-    set bottom_gates 0
+    set both 0
     foreach entry $order {
         set dummy [string match -* $entry]
         set name [string trimleft $entry -]
         lassign $device($name) model wf l nf drain gate source
-        if {$dummy} { set drain [rail_of $model]; set gate $drain; set source $drain }
+        set rail [rail_of $model]
+        if {$dummy} { set drain $rail; set gate $rail; set source $rail }
         set pitch [expr {$l + 0.29}]
         set half [expr {$nf * $pitch / 2 + 0.145 + ([string match pfet* $model] ? 0.18 : 0)}]
         if {$kind eq "small"} { set half [expr {$small_slot / 2}] }
@@ -128,27 +161,56 @@ proc row {order {kind wide}} {
         set height [expr {max($height, $wf / 2 + 0.5)}]
         if {!$dummy && $gate ni $gates} { lappend gates $gate }
         foreach net [list $source $drain] { if {$net ni $terminals} { lappend terminals $net } }
-        if {$l < 0.26 && $nf > 1} { set bottom_gates 1 }
+        if {$l < 0.26 && $nf > 1} { set both 1 }
+    }
+    set gates [arrange $gates]
+    set terminals [arrange $terminals]
+
+    # Track lists, nearest to the row first
+    set below {}
+    set above {}
+    if {$kind eq "small"} {
+        # The rail runs on both sides, next to the p and n tracks, so that
+        # each of them has the same neighbour.
+        foreach net $terminals { if {[side_of $net] eq "p"} { lappend below $net } }
+        foreach net [lreverse $terminals] { if {[side_of $net] eq "n"} { lappend above $net } }
+        lappend below $rail
+        lappend above $rail
+        foreach net $terminals { if {[side_of $net] eq "" && $net ni $below} { lappend below $net } }
+        foreach net $gates { if {$net ni $above} { lappend above $net } }
+    } elseif {$both} {
+        # Each unit's fingers alternate between the two sides, so both gate
+        # lines run on both sides, with a rail between them as a shield.
+        if {[llength $gates] == 2} { set gates [linsert $gates 1 $rail] }
+        set below $gates
+        set above [lreverse $gates]
+    } else {
+        foreach net $gates { if {[side_of $net] eq "p"} { lappend below $net } else { lappend above $net } }
+    }
+    set centre [expr {$cursor + 0.4 + [llength $below] * $track_pitch + $height}]
+    foreach net $below {
+        set track_y($net,below) [expr {$centre - $height - ([lsearch -exact $below $net] + 1) * $track_pitch}]
+    }
+    foreach net $above {
+        set track_y($net,above) [expr {$centre + $height + ([lsearch -exact $above $net] + 1) * $track_pitch}]
+    }
+    set row_x [expr {($width - $unit_gap) / 2}]
+    if {$both || $kind eq "small"} {
+        request $rail $track_y($rail,below) -$row_x $row_x
+        request $rail $track_y($rail,above) -$row_x $row_x
     }
 
-    # Tracks below the row
-    set y [expr {$cursor + 0.4}]
-    set below {}
-    if {$kind eq "small"} { set below $terminals } elseif {$bottom_gates} { set below $gates }
-    foreach net $below { set track_y($net,below) $y; set y [expr {$y + $track_pitch}] }
-    set centre [expr {$y + $height}]
-
     # Tracks over the diffusion
-    set span [expr {1e9}]
+    set span 1e9
     foreach unit $units { set span [expr {min($span, [lindex $unit 3] - 0.6)}] }
     if {$kind eq "wide"} {
         set step [expr {[llength $terminals] > 1 ? min(0.8, $span / ([llength $terminals] - 1)) : 0}]
         set y [expr {$centre - $step * ([llength $terminals] - 1) / 2}]
-        foreach net $terminals { set track_y($net,over) $y; set y [expr {$y + $step}] }
+        foreach net $terminals { lappend track_y($net,over) $y; set y [expr {$y + $step}] }
     }
 
     # Units
-    set x [expr {-($width - $unit_gap) / 2}]
+    set x -$row_x
     set vias {}
     set number 0
     foreach unit $units {
@@ -168,7 +230,7 @@ proc row {order {kind wide}} {
         if {$dummy} {
             rect metal1 [expr {$cx - $nf * $pitch / 2 - 0.115}] [expr {$centre - $pad - 0.115}] \
                 [expr {$cx + $nf * $pitch / 2 + 0.115}] [expr {$centre + $pad + 0.115}]
-            lappend vias [list $drain $cx $track_y($drain,over)]
+            foreach ty $track_y($drain,over) { lappend vias [list $drain $cx $ty] }
             continue
         }
 
@@ -177,28 +239,31 @@ proc row {order {kind wide}} {
             set sx [expr {$cx + ($i - $nf / 2.0) * $pitch}]
             set net [expr {$i % 2 ? $drain : $source}]
             if {$kind eq "wide"} {
-                lappend vias [list $net $sx $track_y($net,over)]
-            } else {
-                set jog [expr {$i ? 0.9 : -0.9}]
-                rect metal1 [expr {min($sx, $cx + $jog)}] [expr {$centre - 0.115}] [expr {max($sx, $cx + $jog)}] [expr {$centre + 0.115}]
-                rect metal1 [expr {$cx + $jog - 0.13}] $track_y($net,below) [expr {$cx + $jog + 0.13}] [expr {$centre + 0.115}]
-                lappend vias [list $net [expr {$cx + $jog}] $track_y($net,below)]
+                foreach ty $track_y($net,over) { lappend vias [list $net $sx $ty] }
+                continue
             }
+            # An n-side drain is taken from the left strip, which mirrors its p-side partner.
+            if {[side_of $drain] eq "n"} { set net [expr {$i % 2 ? $source : $drain}] }
+            set jog [expr {$cx + ($i ? 0.9 : -0.9)}]
+            set ty [expr {[info exists track_y($net,below)] ? $track_y($net,below) : $track_y($net,above)}]
+            rect metal1 [expr {min($sx, $jog)}] [expr {$centre - 0.115}] [expr {max($sx, $jog)}] [expr {$centre + 0.115}]
+            rect metal1 [expr {$jog - 0.13}] [expr {min($ty, $centre)}] [expr {$jog + 0.13}] [expr {max($ty, $centre)}]
+            lappend vias [list $net $jog $ty]
         }
 
         # Gate pads
         for {set j 0} {$j < $nf} {incr j} {
             set gx [expr {$cx + ($j + 0.5 - $nf / 2.0) * $pitch}]
-            set side top
-            if {$l < 0.26 && $nf > 1 && $j % 2 == 0} { set side bottom }
-            if {$side eq "top"} {
-                set gate_y [expr {$centre + $pad}]
-                set index [lsearch -exact $gates $gate]
-                set ty [expr {$centre + $height + 0.4 + $index * $track_pitch}]
+            if {$both} {
+                set side [expr {$j % 2 ? "above" : "below"}]
+            } elseif {$kind eq "small"} {
+                set side above
             } else {
-                set gate_y [expr {$centre - $pad}]
-                set ty $track_y($gate,below)
+                set side [expr {[info exists track_y($gate,below)] ? "below" : "above"}]
             }
+            set sign [expr {$side eq "above" ? 1 : -1}]
+            set gate_y [expr {$centre + $sign * $pad}]
+            set ty $track_y($gate,$side)
             rect metal1 [expr {$gx - 0.145}] [expr {min($gate_y, $ty)}] [expr {$gx + 0.145}] [expr {max($gate_y, $ty)}]
             lappend vias [list $gate $gx $ty]
         }
@@ -221,7 +286,7 @@ proc row {order {kind wide}} {
         lassign [split $key ,] net vy
         request $net $vy {*}$reach($key)
     }
-    set ::cursor [expr {$centre + $height + 0.4 + [llength $gates] * $track_pitch}]
+    set ::cursor [expr {$centre + $height + [llength $above] * $track_pitch + 0.4}]
     lappend ::row_widths $width
 }
 
@@ -261,7 +326,7 @@ set tracks {}
 set row_index 0
 set cursor 0.0
 row {dno1p invn dno1n} small
-row [concat -y2p [abba y2p y2n] -y2n]
+row [concat -y2p [centroid y2p y2n] -y2n]
 set mirrors [mirror {pullp zp cmp x1n zn pulln}]
 check_counts $mirrors {zp zn pullp pulln cmp cmn x1p x1n}
 row [concat -pullp $mirrors -pulln]
@@ -271,14 +336,14 @@ set nmos_top $cursor
 set cursor [expr {$cursor + 3.0}]
 set pmos_bottom $cursor
 set strips {}
-row [concat -inp [abba inp inn] -inn]
+row [concat -inp [centroid inp inn] -inn]
 tap_strip
 set push [mirror [list pushp pushn cmdiode pushp] cmdiode]
 check_counts $push {pushp pushn cmdiode}
 row [concat -pushp $push -pushn]
 tap_strip
 set half_x1 [repeat x1diode [expr {$count(x1diode) / 2}]]
-row [concat -x1diode $half_x1 [abba pbp pbn] $half_x1 -x1diode]
+row [concat -x1diode $half_x1 [centroid pbp pbn] $half_x1 -x1diode]
 tap_strip
 row {upinp upcm1 invp upx1 upinn} small
 set pmos_top $cursor
@@ -314,10 +379,13 @@ foreach track $tracks {
     set x1 [tcl::mathfunc::max $x1 {*}$reach]
     rect metal2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
 }
+# The two columns of a pair span the same height.
 foreach key [array names column_span] {
     lassign [split $key ,] net x
-    set y0 [tcl::mathfunc::min {*}$column_span($key)]
-    set y1 [tcl::mathfunc::max {*}$column_span($key)]
+    set heights $column_span($key)
+    foreach other [array names column_span "[net_partner $net],*"] { lappend heights {*}$column_span($other) }
+    set y0 [tcl::mathfunc::min {*}$heights]
+    set y1 [tcl::mathfunc::max {*}$heights]
     set y1 [expr {max($y1, $y0 + 0.4)}]
     rect metal3 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
     set label_y($net) $y1
