@@ -8,7 +8,7 @@ DEMO := build/demo
 
 .PHONY: test demo crossings layout clean
 
-test:
+test: layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=$$?; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
