@@ -1,5 +1,5 @@
 # DEVICE SIZES
-# Total width as in circuits/wrac_cmff.spice, and the fingers drawn in each unit.
+# name, model, total width, length, fingers, fingers per drawn unit, drain, gate, source
 set devices {
     inp      pfet_01v8      180  0.25 36  2  zp   inp  vdd
     inn      pfet_01v8      180  0.25 36  2  zn   inn  vdd
@@ -35,7 +35,7 @@ foreach {name model w l nf unit drain gate source} $devices {
     set count($name) [expr {$nf / $unit}]
 }
 set ports {vdd vss en inp inn o1p o1n x1 y2 pb nb}
-set pairs {inp inn zp zn pullp pulln cmp cmn x1p x1n y2p y2n pushp pushn pbp pbn upinp upinn dno1p dno1n}
+set pairs {inp inn zp zn o1p o1n pullp pulln cmp cmn x1p x1n y2p y2n pushp pushn pbp pbn upinp upinn dno1p dno1n}
 set sides {inp p inn n zp p zn n o1p p o1n n}
 
 # DRAWING RULES
@@ -45,6 +45,7 @@ set column_pitch 1.0
 set small_slot 3.0
 set ring_width 0.6
 
+# A cell left by an earlier run would be loaded and drawn over, so it is removed first.
 snap internal
 file delete -force wrac_cmff.mag
 load wrac_cmff
@@ -69,12 +70,14 @@ proc via23 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# Order turned through 180 degrees with the sides swapped
 proc mirror {left {middle {}}} {
     set right {}
     foreach name [lreverse $left] { lappend right [partner $name] }
     concat $left $middle $right
 }
 
+# Other side of a device or net
 proc partner {name} {
     set index [lsearch -exact $::pairs $name]
     if {$index < 0} { return $name }
@@ -90,8 +93,6 @@ proc centroid {a b} {
     mirror [lrange [concat {*}$groups] 0 [expr {$units - 1}]]
 }
 
-proc repeat {name times} { lrepeat $times $name }
-
 proc check_counts {order names} {
     foreach name $names {
         set drawn [llength [lsearch -all -exact $order $name]]
@@ -106,14 +107,6 @@ proc rail_of {model} { expr {[string match pfet* $model] ? "vdd" : "vss"} }
 
 proc side_of {net} { expr {[dict exists $::sides $net] ? [dict get $::sides $net] : ""} }
 
-proc net_partner {net} {
-    foreach {p n} {inp inn zp zn o1p o1n} {
-        if {$net eq $p} { return $n }
-        if {$net eq $n} { return $p }
-    }
-    return $net
-}
-
 # Orders a row's tracks from the bottom up: one side's nets, the shared nets,
 # then the other side's partners in mirrored order.
 proc arrange {nets} {
@@ -123,7 +116,7 @@ proc arrange {nets} {
     foreach net $nets {
         switch -- [side_of $net] { p { lappend low $net } n {} default { lappend middle $net } }
     }
-    foreach net [lreverse $low] { if {[net_partner $net] in $nets} { lappend high [net_partner $net] } }
+    foreach net [lreverse $low] { if {[partner $net] in $nets} { lappend high [partner $net] } }
     foreach net $nets { if {[side_of $net] eq "n" && $net ni $high} { lappend high $net } }
     set rail [lsearch -inline -regexp $middle {^(vdd|vss)$}]
     if {[llength $low] && $rail ne ""} {
@@ -300,7 +293,6 @@ proc tap_strip {} {
 # Tap ring as four rectangles, with its contacts kept off the corners.
 proc ring {x0 y0 x1 y1 diff contact} {
     set w $::ring_width
-    set h [expr {$w / 2}]
     set sides [list \
         [list $x0 $y0 $x1 [expr {$y0 + $w}] h] [list $x0 [expr {$y1 - $w}] $x1 $y1 h] \
         [list $x0 $y0 [expr {$x0 + $w}] $y1 v] [list [expr {$x1 - $w}] $y0 $x1 $y1 v]]
@@ -342,7 +334,7 @@ set push [mirror [list pushp pushn cmdiode pushp] cmdiode]
 check_counts $push {pushp pushn cmdiode}
 row [concat -pushp $push -pushn]
 tap_strip
-set half_x1 [repeat x1diode [expr {$count(x1diode) / 2}]]
+set half_x1 [lrepeat [expr {$count(x1diode) / 2}] x1diode]
 row [concat -x1diode $half_x1 [centroid pbp pbn] $half_x1 -x1diode]
 tap_strip
 row {upinp upcm1 invp upx1 upinn} small
@@ -383,7 +375,7 @@ foreach track $tracks {
 foreach key [array names column_span] {
     lassign [split $key ,] net x
     set heights $column_span($key)
-    foreach other [array names column_span "[net_partner $net],*"] { lappend heights {*}$column_span($other) }
+    foreach other [array names column_span "[partner $net],*"] { lappend heights {*}$column_span($other) }
     set y0 [tcl::mathfunc::min {*}$heights]
     set y1 [tcl::mathfunc::max {*}$heights]
     set y1 [expr {max($y1, $y0 + 0.4)}]
@@ -406,8 +398,8 @@ rect nwell [expr {-$outer - 0.4}] [expr {$pmos_bottom - 1.3}] [expr {$outer + 0.
 # PORTS
 foreach net $ports {
     switch $net {
-        vdd { set spot [list [expr {-$outer}] [expr {$pmos_top + 0.3}] metal1] }
-        vss { set spot [list [expr {-$outer}] 0.3 metal1] }
+        vdd { set spot [list [expr {-$outer + 0.3}] [expr {$pmos_top + 0.6}] metal1] }
+        vss { set spot [list [expr {-$outer + 0.3}] -0.6 metal1] }
         nb { set spot [list [expr {-$outer - 1.5}] [expr {$pmos_top + 0.3}] metal3] }
         default { set spot [list [lindex $columns($net) 0] $label_y($net) metal3] }
     }
