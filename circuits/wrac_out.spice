@@ -48,13 +48,4 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 xupcm2 cm2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
 xdny2 y2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a gate line
 
-* PLATE STRAY AND WIRE LOAD
-cstp outp vss 100f $ estimated met3 plate stray, 10 fF per unit
-cstn outn vss 100f $ estimated met3 plate stray, 10 fF per unit
-cwoutp outp vss 10f $ estimated wire load
-cwoutn outn vss 10f $ estimated wire load
-cwccp ccp vss 5f $ estimated wire load
-cwccn ccn vss 5f $ estimated wire load
-cwcm2 cm2 vss 5f $ estimated wire load
-cwy2 y2 vss 10f $ estimated wire load
 .ends wrac_out
