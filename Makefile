@@ -6,9 +6,9 @@ CROSSING_CORNERS := ss_cold ff_hot_lowsupply ss_cold_highsupply ff_passives_high
 CROSSING_BENCHES := gain loop cmloop startup
 DEMO := build/demo
 
-.PHONY: test demo crossings clean
+.PHONY: test demo crossings layout clean
 
-test:
+test: layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=$$?; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
@@ -29,6 +29,16 @@ crossings:
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 | grep -E '^row' || echo "row $$bench: no result at $$corner"; \
 	done; done | tee build/crossings.log
+
+# Every drawn block, with its generated subcells, into build/layout
+layout:
+	@mkdir -p build/layout
+	@for script in layout/*.tcl; do \
+		cell=$$(basename $$script .tcl); rm -f build/layout/$$cell.mag; \
+		(cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+			../../$$script < /dev/null > $$cell.log 2>&1); \
+		test -s build/layout/$$cell.mag || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

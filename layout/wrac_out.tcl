@@ -190,16 +190,25 @@ proc draw_row {tag order x y strap_nets tap} {
     list $straps [expr {$strap_y - $strap_pitch + 0.25}] $gate_top
 }
 
-# Tap rail under the sources. The contacts stop 0.4 um short of the ends.
-proc tap_rail {tap x0 y x1} {
+# Tap strips, 0.5 um wide, run either way. The contacts stop 0.4 um short of
+# the ends, which keeps them out of the corners of the ring.
+proc tap_strip {tap x0 y0 x1 y1} {
     set diff [expr {$tap eq "p" ? "psubdiff" : "nsubdiff"}]
     set cont [expr {$tap eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-    paint_rect $diff $x0 [expr {$y + 0.02}] $x1 [expr {$y + 0.48}]
-    paint_rect $cont [expr {$x0 + 0.4}] [expr {$y + 0.165}] [expr {$x1 - 0.4}] [expr {$y + 0.335}]
-    paint_rect locali [expr {$x0 + 0.3}] [expr {$y + 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.415}]
-    paint_rect mcon [expr {$x0 + 0.4}] [expr {$y + 0.165}] [expr {$x1 - 0.4}] [expr {$y + 0.335}]
-    paint_rect metal1 $x0 $y $x1 [expr {$y + 0.5}]
+    if {$x1 - $x0 > $y1 - $y0} {
+        lassign [list 0.4 0.165 0.3 0.085] inset_x inset_y li_x li_y
+    } else {
+        lassign [list 0.165 0.4 0.085 0.3] inset_x inset_y li_x li_y
+    }
+    paint_rect $diff $x0 $y0 $x1 $y1
+    foreach layer [list $cont mcon] {
+        paint_rect $layer [expr {$x0 + $inset_x}] [expr {$y0 + $inset_y}] [expr {$x1 - $inset_x}] [expr {$y1 - $inset_y}]
+    }
+    paint_rect locali [expr {$x0 + $li_x}] [expr {$y0 + $li_y}] [expr {$x1 - $li_x}] [expr {$y1 - $li_y}]
+    paint_rect metal1 $x0 $y0 $x1 $y1
 }
+
+proc tap_rail {tap x0 y x1} { tap_strip $tap $x0 $y $x1 [expr {$y + 0.5}] }
 
 proc repeat {pattern count} {
     set out {}
@@ -329,6 +338,17 @@ foreach {side sign} {p -1 n 1} {
     via 3 $out_lane [expr {$cc_y0 + 8.0}]
 }
 
+# SUBSTRATE RING
+# The NMOS rail runs out to the ring, so vss is the one net that taps the
+# substrate.
+set ring_x [expr {$right + 1.5}]
+set ring_top [expr {$plate_y1 + 1.5}]
+tap_strip p [expr {-$ring_x - 0.5}] -1.5 [expr {-$ring_x}] [expr {$ring_top + 0.5}]
+tap_strip p $ring_x -1.5 [expr {$ring_x + 0.5}] [expr {$ring_top + 0.5}]
+tap_strip p [expr {-$ring_x}] -1.5 $ring_x -1.0
+tap_strip p [expr {-$ring_x}] $ring_top $ring_x [expr {$ring_top + 0.5}]
+paint_rect metal1 [expr {-$ring_x}] 0 [expr {$ring_x}] 0.5
+
 # PORTS
 foreach net {vdd en x1 y2 o1p o1n outp outn} {
     set x [dict get $lane_x $net]
@@ -336,7 +356,7 @@ foreach net {vdd en x1 y2 o1p o1n outp outn} {
     port_label $net metal4 [expr {$x - 0.3}] [expr {$y0 - 0.25}] [expr {$x + 0.3}] [expr {$y0 + 0.35}]
 }
 port_label vss metal1 $left 0 [expr {$left + 1.0}] 0.5
-port_label nb metal4 [expr {$right - 0.3}] -2.0 [expr {$right + 0.3}] -1.4
+port_label nb metal4 [expr {$right - 0.3}] -0.8 [expr {$right + 0.3}] -0.2
 
 # SAVE AND CHECK
 writeall force
