@@ -1,5 +1,8 @@
 # DEVICE TABLE
-# name      type W     L    nf  units  (W and nf are totals, as in the schematic)
+# W and nf are the schematic's totals. A device of several units is split into
+# equal units of nf / units fingers, so drivers are eight 2-finger units and
+# loads eighteen 4-finger units a side, with the same total W, L and nf.
+# name      type W     L    nf  units
 set devices {
     drvp     nfet 64    0.5  16  8
     drvn     nfet 64    0.5  16  8
@@ -27,7 +30,8 @@ dict set device dump [dict get $device loadp]
 # RZ and the Miller units
 set rz_length 2.75
 set cc_side 15.66
-set cc_rows 5                ;# two columns of five units per side
+set cc_rows 5                ;# two columns of five units a side
+set cc_inner 10.0            ;# inner column centre from the axis
 set cc_pitch_x 18.0
 set cc_pitch_y 16.8
 
@@ -140,7 +144,8 @@ proc wire_unit {unit rail_top straps drain_net gate_net} {
 
 # ROWS
 # A row is a tap rail, the units in the order given, and one metal3 strap per
-# net above the gates. Returns the top of the strap band.
+# net above the gates. Returns the straps, the top of the strap band and the
+# top of the gates.
 set unit_gap 0.4
 set strap_pitch 0.9
 proc row_width {order} {
@@ -210,11 +215,19 @@ proc tap_strip {tap x0 y0 x1 y1} {
 
 proc tap_rail {tap x0 y x1} { tap_strip $tap $x0 $y $x1 [expr {$y + 0.5}] }
 
-proc repeat {pattern count} {
+proc alternate {first second count} {
     set out {}
-    for {set i 0} {$i < $count} {incr i} { lappend out {*}$pattern }
+    for {set i 0} {$i < $count} {incr i} { lappend out [expr {$i % 2 ? $second : $first}] }
     return $out
 }
+
+proc abba {first second count} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} { lappend out [expr {$i % 4 == 0 || $i % 4 == 3 ? $first : $second}] }
+    return $out
+}
+
+proc unit_count {key} { global device; dict get $device $key units }
 
 # FLOORPLAN
 # The two sides mirror about x = 0. Lanes are vertical metal4 wires that join
@@ -224,13 +237,12 @@ units internal
 snap internal
 load wrac_out
 
-proc units {key} { global device; dict get $device $key units }
-
-set drivers [repeat {drvp drvn drvn drvp} [expr {[units drvp] / 2}]]
-set order_n [concat dumn detp $drivers detn dumn]
+# Drivers in ABBA order between the detector fingers, loads in two rows that
+# start on opposite sides
+set order_n [concat dumn detp [abba drvp drvn [expr {2 * [unit_count drvp]}]] detn dumn]
 set extras_n {y2diode dny2 invn}
-set order_p1 [concat dump [repeat {loadp loadn} [expr {[units loadp] / 2}]] dump]
-set order_p2 [concat dump [repeat {loadn loadp} [expr {[units loadp] / 2}]] dump]
+set order_p1 [concat dump [alternate loadp loadn [unit_count loadp]] dump]
+set order_p2 [concat dump [alternate loadn loadp [unit_count loadp]] dump]
 set order_aux {cm2diode y2src upcm2 invp}
 
 set matched_n [row_width $order_n]
@@ -255,7 +267,6 @@ set left [expr {-$right}]
 # NMOS ROW
 lassign [draw_row n [concat $order_n $extras_n] [expr {-$matched_n / 2.0}] 0 \
     {o1p o1n outp outn cm2 y2 enb en} p] straps_n top gate_top
-set vss_rail 0.25
 
 # PMOS ROWS
 set nwell_bottom [expr {$top + 1.5}]
@@ -287,8 +298,7 @@ foreach rail_y $vdd_rails {
     stack [dict get $lane_x vdd] $rail_y 1 4
     dict lappend reach vdd $rail_y
 }
-set cc_top [expr {$top + 3.0}]
-set rz_y [expr {$cc_top + 3.455}]
+set rz_y [expr {$top + 3.0 + 3.455}]
 set cc_y0 [expr {$rz_y + 3.455 + 4.0}]
 dict lappend reach o1p [expr {$rz_y - 2.37}]
 dict lappend reach o1n [expr {$rz_y - 2.37}]
@@ -314,13 +324,13 @@ foreach {side sign} {p -1 n 1} {
     set bus_y [expr {$cc_y0 - 1.5}]
     paint_rect metal4 [expr {$rz_x - 0.3}] [expr {$rz_y + 2.12}] [expr {$rz_x + 0.3}] $bus_y
     set columns {}
-    foreach center {10.0 28.0} {
+    foreach center [list $cc_inner [expr {$cc_inner + $cc_pitch_x}]] {
         set x0 [expr {$sign * $center - 8.03}]
         lappend columns $x0
         for {set row 0} {$row < $cc_rows} {incr row} {
             set y0 [expr {$cc_y0 + $row * $cc_pitch_y}]
             box values [q $x0] [q $y0] [q $x0] [q $y0]
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc${side}_${center}_$row \
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc${side}_[llength $columns]_$row \
                 w $cc_side l $cc_side
         }
         paint_rect metal4 [expr {$x0 + 0.4}] [expr {$bus_y - 0.5}] [expr {$x0 + 2.4}] \
