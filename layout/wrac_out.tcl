@@ -265,15 +265,18 @@ set right [expr {$out_x + 1.0}]
 set left [expr {-$right}]
 
 # NMOS ROW
+# Each side's strap has its own o1 strap and a static enable strap beside it.
 lassign [draw_row n [concat $order_n $extras_n] [expr {-$matched_n / 2.0}] 0 \
-    {o1p o1n outp outn cm2 y2 enb en} p] straps_n top gate_top
+    {outp o1p en y2 cm2 enb o1n outn} p] straps_n top gate_top
 
 # PMOS ROWS
+# Strap orders mirror between the two load rows, so each output strap sees the
+# same neighbours.
 set nwell_bottom [expr {$top + 1.5}]
 set y [expr {$nwell_bottom + 0.5}]
 set vdd_rails {}
 set pmos_straps {}
-foreach {tag order strap_nets} [list p1 $order_p1 {x1 outp outn} p2 $order_p2 {x1 outp outn} \
+foreach {tag order strap_nets} [list p1 $order_p1 {outp x1 outn} p2 $order_p2 {outn x1 outp} \
         aux $order_aux {cm2 y2 en enb}] {
     set x [expr {-[row_width $order] / 2.0}]
     lassign [draw_row $tag $order $x $y $strap_nets n] straps top gate_top
