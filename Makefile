@@ -30,10 +30,14 @@ crossings:
 		$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 | grep -E '^row' || echo "row $$bench: no result at $$corner"; \
 	done; done | tee build/crossings.log
 
+# Every drawn block, with its generated subcells, into build/layout
 layout:
 	@mkdir -p build/layout
 	@for script in layout/*.tcl; do \
-		(cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../$$script </dev/null) || exit 1; \
+		cell=$$(basename $$script .tcl); rm -f build/layout/$$cell.mag; \
+		(cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+			../../$$script < /dev/null > $$cell.log 2>&1); \
+		test -s build/layout/$$cell.mag || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	done
 
 clean:
