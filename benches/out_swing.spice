@@ -7,12 +7,12 @@ WRAC stage-2 differential gain across the full-scale output swing
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 xdut vdd 0 en o1p o1n outp outn x1 y2 0 wrac_out
-xadc outp outn 0 adc_load
+xadc outp outn 0 adc_caps
 
 * X1 LINE
-* A copy of the stage-1 x1 diode at 200 uA sets 400 uA in each load.
-xx1diode x1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
-ix1 x1 0 200u
+* A copy of the stage-1 x1 diode at 120 uA sets 480 uA in each load.
+xx1diode x1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
+ix1 x1 0 120u
 
 * Y2 LOAD
 xy2p o1p y2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -11,7 +11,7 @@ iiref vdd iref 10u
 xbias vdd 0 iref en pb nb wrac_bias
 xcmff vdd 0 en inp inn o1p o1n x1 y2 pb nb wrac_cmff
 xout vdd 0 en o1p o1n outp outn x1 y2 nb wrac_out
-xadc outp outn 0 adc_load
+xadc outp outn 0 adc_caps
 
 * RESET-PHASE DC POINT
 * Each output returns to its own input through 1 MH, and 1 F holds the far end,

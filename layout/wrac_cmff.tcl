@@ -9,8 +9,8 @@ set devices {
     pulln    nfet_01v8      8.4  1    2   1  o1n  zn   vss
     cmp      nfet_01v8      4.2  1    1   1  cm1  zp   vss
     cmn      nfet_01v8      4.2  1    1   1  cm1  zn   vss
-    x1p      nfet_01v8      4.2  1    1   1  x1   zp   vss
-    x1n      nfet_01v8      4.2  1    1   1  x1   zn   vss
+    x1p      nfet_01v8      2.1  1    1   1  x1   zp   vss
+    x1n      nfet_01v8      2.1  1    1   1  x1   zn   vss
     y2p      nfet_01v8      8    2    2   1  o1p  y2   vss
     y2n      nfet_01v8      8    2    2   1  o1n  y2   vss
     cmdiode  pfet_01v8_lvt  54   2    6   2  cm1  cm1  vdd
@@ -18,7 +18,7 @@ set devices {
     pushn    pfet_01v8_lvt  51   2    6   2  o1n  cm1  vdd
     pbp      pfet_01v8      20   1    4   2  o1p  pb   vdd
     pbn      pfet_01v8      20   1    4   2  o1n  pb   vdd
-    x1diode  pfet_01v8      180  0.5  36  2  x1   x1   vdd
+    x1diode  pfet_01v8      90   0.5  18  1  x1   x1   vdd
     invp     pfet_01v8      1    0.15 1   1  enb  en   vdd
     invn     nfet_01v8      0.5  0.15 1   1  enb  en   vss
     upinp    pfet_01v8      0.42 0.5  1   1  inp  en   vdd
@@ -194,12 +194,23 @@ proc row {order {kind wide}} {
     }
 
     # Tracks over the diffusion
-    set span 1e9
-    foreach unit $units { set span [expr {min($span, [lindex $unit 3] - 0.6)}] }
+    # The tracks are spread over the widest unit. A narrower unit, such as the
+    # quarter x1 copy, must find its own nets' tracks within its diffusion.
+    set span 0
+    foreach unit $units { set span [expr {max($span, [lindex $unit 3] - 0.6)}] }
     if {$kind eq "wide"} {
         set step [expr {[llength $terminals] > 1 ? min(0.8, $span / ([llength $terminals] - 1)) : 0}]
         set y [expr {$centre - $step * ([llength $terminals] - 1) / 2}]
         foreach net $terminals { lappend track_y($net,over) $y; set y [expr {$y + $step}] }
+        foreach unit $units {
+            lassign $unit name dummy model wf l nf drain gate source
+            if {$dummy} { set drain [rail_of $model]; set source $drain }
+            foreach net [list $drain $source] {
+                foreach ty $track_y($net,over) {
+                    if {abs($ty - $centre) > $wf / 2 - 0.16} { error "$name: the $net track misses its diffusion" }
+                }
+            }
+        }
     }
 
     # Units

@@ -8,7 +8,7 @@ set devices {
     drvn     nfet 64    0.5  16  8
     detp     nfet 4     0.5  1   1
     detn     nfet 4     0.5  1   1
-    y2diode  nfet 8     2    2   1
+    y2diode  nfet 4     2    1   1
     dny2     nfet 1     0.15 1   1
     invn     nfet 0.5   0.15 1   1
     loadp    pfet 360   0.5  72  18
