@@ -2,16 +2,17 @@
 
 ## What failed
 
-The analog configuration of `wrac_out` holds the stage-2 differential gain at full scale (`outp` at 1.4 V and 0.4 V, output common mode 0.9 V) to within 4 dB of its mid-swing value. The gain budget aims at 60 dB of open-loop gain and accepts 56 dB at any corner and output swing, and stage 1 hardly swings, so the 4 dB all falls on stage 2. The bench `out_swing` feeds the loads from a copy of the stage-1 `x1` diode at 200 uA and holds the output common mode and difference with DC servos that are open in the ac run.
+The analog configuration of `wrac_out` holds the stage-2 differential gain at full scale (`outp` at 1.4 V and 0.4 V, output common mode 0.9 V) to within 4 dB of its mid-swing value. The gain budget aims at 60 dB of open-loop gain and accepts 56 dB at any corner and output swing, and stage 1 hardly swings, so the 4 dB all falls on stage 2. The bench `out_swing` feeds the loads from a copy of the stage-1 `x1` diode at 120 uA (480 uA a load, the driver current at tt) and holds the output common mode and difference with DC servos that are open in the ac run.
 
 | Corner | Mid-swing gain | Full-scale gain | Loss | Netlist |
 |---|---|---|---|---|
-| tt | 35.40 dB | 33.14 dB | 2.26 dB | extracted |
-| ff_hot | 34.75 dB | 32.77 dB | 1.98 dB | extracted |
-| ss_cold | 35.63 dB | 31.59 dB | 4.04 dB | extracted |
-| ss_cold | 35.61 dB | 31.55 dB | 4.06 dB | schematic |
+| tt | 35.00 dB | 32.55 dB | 2.45 dB | extracted |
+| ff_hot | 34.34 dB | 32.19 dB | 2.14 dB | extracted |
+| ss_cold | 35.21 dB | 30.73 dB | 4.48 dB | extracted |
 
-The figures come from `signoff run signoff/wrac_out.toml` (extracted) and `signoff sim signoff/wrac_out.toml out_swing --corner ss_cold --schematic`. Extraction adds only capacitance, so the DC gain of the two netlists differs by 0.02 dB.
+The figures come from `signoff run signoff/wrac_out.toml --only spec`. At 400 uA a load, before the drivers were raised to 480 uA, the same bench gave 4.04 dB at ss_cold (extracted) and 4.06 dB (schematic), so the extra current cost 0.44 dB.
+
+The stage-1 bench of `signoff/wrac_cmff.toml` gives 40.5 dB at ss_cold (37.8 dB at ff_hot, the lowest of its three corners), so at ss_cold the two stages together keep about 71 dB at full swing. The 4 dB row is kept as it was set, and stays unmet.
 
 ## Cause
 
