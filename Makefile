@@ -6,7 +6,7 @@ CROSSING_CORNERS := ss_cold ff_hot_lowsupply ss_cold_highsupply ff_passives_high
 CROSSING_BENCHES := gain loop cmloop startup
 DEMO := build/demo
 
-.PHONY: test demo crossings layout clean
+.PHONY: test demo crossings draw layout clean
 
 test: layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
@@ -31,9 +31,7 @@ crossings:
 	done; done | tee build/crossings.log
 
 # Every drawn block, with its generated subcells, into build/layout
-# The channel simulates Magic's extraction with each device's parallel fingers merged, which
-# runs four times faster than one device a finger and keeps every extracted capacitor.
-layout:
+draw:
 	@mkdir -p build/layout
 	@for script in layout/*.tcl; do \
 		cell=$$(basename $$script .tcl); rm -f build/layout/$$cell.mag; \
@@ -41,6 +39,10 @@ layout:
 			../../$$script < /dev/null > $$cell.log 2>&1); \
 		test -s build/layout/$$cell.mag || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	done
+
+# The channel simulates Magic's extraction with each device's parallel fingers merged, which
+# runs four times faster than one device a finger and keeps every extracted capacitor.
+layout: draw
 	@mkdir -p build/merged
 	@for script in layout/*.tcl; do \
 		cell=$$(basename $$script .tcl); \
