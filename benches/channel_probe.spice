@@ -37,13 +37,18 @@ ldcn outn shiftn 1meg
 vdcp shiftp inp {vshift}
 vdcn shiftn inn {vshift}
 
-* BOTTOM-PLATE DC ANCHORS
+* FLOATING-NODE DC ANCHORS
 * With the column switches open the bank bottom plates float, and an operating point left to the
-* leakage of the open switches fell back to ngspice's transient start. 1 MH to 0.65 V fixes their
-* DC level and is open above 1 kHz.
-vanchor anchor 0 0.65
+* leakage of the open switches fell back to ngspice's transient start. Each floating node has 1 MH
+* to the level that the transient shows in the same phase, which is open above 1 kHz.
+* Bottom plates in both phases: V* + col - vcm, the sampled column level carried up with the tops.
+* Crowbar boost top in the amplify phase: the bottom plates plus 0.85 vdd, the stored supply after
+* its division by the gate load (vdd in the reset phase, where the precharge drives it).
+banchor anchor 0 v = (v(inp) + v(inn)) / 2 + v(col) - v(vcm)
+banchor_boost anchor_boost 0 v = {amp} * (v(anchor) + 0.85 * v(vdd)) + (1 - {amp}) * v(vdd)
 lanchor_r xsample.bot_r anchor 1meg
 lanchor_s xsample.bot_s anchor 1meg
+lanchor_boost xsample.boost_bar_top anchor_boost 1meg
 
 * CHIP SIDE
 vlow low 0 0

@@ -5,7 +5,7 @@ xinv_rst_n   p_rst_b p_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.
 xinv_rst_p   p_rst_b p_rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2:1 for equal edges
 xinv_shre_n  p_shr_e_b p_shr_e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clamp gate, sub-ns edge
 xinv_shre_p  p_shr_e_b p_shr_e vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2:1 for equal edges
-xinv_shr_n   p_shr_b p_shr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; col PMOS and dummy gates
+xinv_shr_n   p_shr_b p_shr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; boost precharge and gate discharge
 xinv_shr_p   p_shr_b p_shr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2:1 for equal edges
 xinv_shse_n  p_shs_e_b p_shs_e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as p_shr_e
 xinv_shse_p  p_shs_e_b p_shs_e vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as p_shr_e
@@ -38,40 +38,52 @@ xcf_n1    inn cf_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 ; 0.5 pF unit
 
 * GAIN SELECT
 * The select switches are placed on the top plates, not on the bottom node. After p_top the floating bottom node carries the sample, and a channel there adds voltage-dependent capacitance when the top plates move to V*.
-* A deselected unit has its top plate tied to its own bottom plate, so it holds no charge and draws none from CF.
+* A deselected unit has its capm plate parked on vcm. Its met3 plate stays on the bottom node, where it only adds a quiet capacitance, and no supply-tied part touches the node that holds the sample.
 xsel_r0_n  unit_r0 gsel0 top_r vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; 0.5 pF unit, tau under 1 ns with the clamp
 xsel_r0_p  unit_r0 gsel0_b top_r vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; carries vcm at ss
-xtie_r0_n  unit_r0 gsel0_b bot_r vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static short, small
-xtie_r0_p  unit_r0 gsel0 bot_r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static short, its n-well couples vdd to bot_r
+xpark_r0_n unit_r0 gsel0_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static, carries vcm at ss
+xpark_r0_p unit_r0 gsel0 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; static, any level
 xsel_r1_n  unit_r1 gsel1 top_r vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; 1 pF unit, twice the 0.5 pF switch
 xsel_r1_p  unit_r1 gsel1_b top_r vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 ; carries vcm at ss
-xtie_r1_n  unit_r1 gsel1_b bot_r vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static short, small
-xtie_r1_p  unit_r1 gsel1 bot_r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static short, its n-well couples vdd to bot_r
+xpark_r1_n unit_r1 gsel1_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static, carries vcm at ss
+xpark_r1_p unit_r1 gsel1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; static, any level
 xsel_s0_n  unit_s0 gsel0 top_s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; matches CR
 xsel_s0_p  unit_s0 gsel0_b top_s vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; matches CR
-xtie_s0_n  unit_s0 gsel0_b bot_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches CR
-xtie_s0_p  unit_s0 gsel0 bot_s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
+xpark_s0_n unit_s0 gsel0_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches CR
+xpark_s0_p unit_s0 gsel0 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches CR
 xsel_s1_n  unit_s1 gsel1 top_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; matches CR
 xsel_s1_p  unit_s1 gsel1_b top_s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 ; matches CR
-xtie_s1_n  unit_s1 gsel1_b bot_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches CR
-xtie_s1_p  unit_s1 gsel1 bot_s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
+xpark_s1_n unit_s1 gsel1_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches CR
+xpark_s1_p unit_s1 gsel1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches CR
 
 * COLUMN SWITCHES
-* The PMOS has its bank node on the four inner drain strips, so only half the n-well junction loads the floating bottom node. That junction couples vdd into the held sample.
-xcol_r_n  col p_shr bot_r vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 ; 370 ohm worst at ss, 0.74 ns on 2 pF
-xcol_r_p  bot_r p_shr_b col vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9 ; alone above 0.9 V at ss
-xcol_s_n  col p_shs bot_s vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 ; matches CR
-xcol_s_p  bot_s p_shs_b col vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9 ; matches CR
-
-* COLUMN SWITCH DUMMIES
-* Each dummy turns on as its col switch turns off and takes back the signal-dependent part of the TG channel charge, because the floating bottom node holds the sample after p_top. The NMOS alone is used, since a PMOS dummy would be on in one bank and off in the other during p_top.
-xdum_r    bot_r p_shr_b bot_r vss sky130_fd_pr__nfet_01v8_lvt w=18.5 l=0.35 nf=4 ad=5.37 as=5.37 pd=39.3 ps=39.3 ; centres the gain 2 error between ss_cold and ff_hot
-xdum_s    bot_s p_shs_b bot_s vss sky130_fd_pr__nfet_01v8_lvt w=18.5 l=0.35 nf=4 ad=5.37 as=5.37 pd=39.3 ps=39.3 ; matches CR
-
-* COLUMN SIDE DUMMIES
-* The pixel's transfer pulse follows p_shr by 1.4 ns, so the column is still recovering from the CR switch's release when FD is isolated. The NMOS release scales with vdd, and this dummy takes it back on the column side. Without it a supply step moves the transferred signal level.
-xcdum_r   col p_shr_b col vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; half the col NMOS, trimmed on the supply tone
-xcdum_s   col p_shs_b col vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; matches CR
+* Bootstrapped NMOS. The gate sits at col plus the stored supply while the switch is on, so the channel charge does not follow the column level, and the bank node sees only n+ junctions and a gate held at vss through the hold.
+* The stored supply follows col through xfollow, which opens with the early phase 2 ns before the gate falls. The capacitor then no longer draws on the column while the gate discharges, since the pixel drives col through 1 mS only.
+* At turn-on the bank node still holds the last crowbar level, up to 0.43 V below col. The gate rises to most of vdd first and the slow xfollow lifts it by the column level over a few ns, so the gate never stands more than the stored supply above the bank node.
+xcol_r        col gate_r bot_r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small, its release scales with the stored supply
+xboost_r      boost_r_top boost_r_bot sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 ; 150 fF, 0.9 of vdd reaches the gate
+xcharge_r_top boost_r_top gate_r vdd boost_r_top sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; well on the boosted node
+xcharge_r_bot boost_r_bot p_shr_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recharges the stored supply
+xpass_r       boost_r_top boost_r_ctl gate_r boost_r_top sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the gate
+xctl_r_up     boost_r_ctl gate_r boost_r_top boost_r_top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, the start device must win
+xctl_r_down   boost_r_ctl gate_r boost_r_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds xpass at the stored supply
+xctl_r_start  boost_r_ctl p_shr boost_r_bot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; starts the boost
+xoff_r_cas    gate_r vdd gate_r_off vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps xoff below vdd
+xoff_r        gate_r_off p_shr_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns xpass at turn-off
+xfollow_r_n   boost_r_bot p_shr_e col vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; slow, the boost lags the bank node
+xfollow_r_p   boost_r_bot p_shr_e_b col vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow, the boost lags the bank node
+xcol_s        col gate_s bot_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches CR
+xboost_s      boost_s_top boost_s_bot sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 ; matches CR
+xcharge_s_top boost_s_top gate_s vdd boost_s_top sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
+xcharge_s_bot boost_s_bot p_shs_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
+xpass_s       boost_s_top boost_s_ctl gate_s boost_s_top sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
+xctl_s_up     boost_s_ctl gate_s boost_s_top boost_s_top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches CR
+xctl_s_down   boost_s_ctl gate_s boost_s_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches CR
+xctl_s_start  boost_s_ctl p_shs boost_s_bot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
+xoff_s_cas    gate_s vdd gate_s_off vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches CR
+xoff_s        gate_s_off p_shs_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches CR
+xfollow_s_n   boost_s_bot p_shs_e col vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches CR
+xfollow_s_p   boost_s_bot p_shs_e_b col vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
 
 * TOP PLATE CLAMPS
 * PMOS alone, because its channel charge follows vcm and not vdd.
@@ -99,8 +111,19 @@ xcfa_n_n  cf_n p_amp outn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=9.
 xcfa_n_p  cf_n p_amp_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6 ; matches outp side
 
 * CROWBAR
-* NMOS alone. A PMOS here puts its n-well junctions and its p_amp_b gate, both at vdd through the hold, on the floating bottom nodes. The channel charge drawn when the crowbar closes moves the output CM, so it stays small.
-xbar_n    bot_r p_amp bot_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; 1.5 times the old NMOS, to make up for the PMOS half
+* Bootstrapped NMOS. It conducts with the bottom nodes anywhere up to 1.6 V, and it puts no supply-tied part on them. It is boosted from bot_s, the lower node, because the reset level is never below the signal level.
+* It closes after p_rst has opened, so the charge it draws from the bottom nodes moves the output CM only.
+xbar       bot_r gate_bar bot_s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 ; 8 um, its turn-on charge moves the output CM
+xboost_bar      boost_bar_top boost_bar_bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, about 0.85 of vdd reaches the gate
+xcharge_bar_top boost_bar_top gate_bar vdd boost_bar_top sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; well on the boosted node
+xcharge_bar_bot boost_bar_bot p_amp_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recharges the stored supply
+xpass_bar       boost_bar_top boost_bar_ctl gate_bar boost_bar_top sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the gate
+xctl_bar_up     boost_bar_ctl gate_bar boost_bar_top boost_bar_top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, the start device must win
+xctl_bar_down   boost_bar_ctl gate_bar boost_bar_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds xpass at the stored supply
+xctl_bar_start  boost_bar_ctl p_amp boost_bar_bot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; starts the boost
+xoff_bar_cas    gate_bar vdd gate_bar_off vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps xoff below vdd
+xoff_bar        gate_bar_off p_amp_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns xpass at turn-off
+xfollow_bar     boost_bar_bot gate_bar bot_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, its charge lands on the joined node
 
 * MIM MET3 PLATE STRAYS (estimated)
 cst_r_base  bot_r vss 10f
@@ -130,4 +153,7 @@ cw_cf_n   cf_n    vss 4f
 cw_outp   outp    vss 8f
 cw_outn   outn    vss 8f
 cw_amp_b  p_amp_b vss 6f
+cst_boost_r   boost_r_bot   vss 3f
+cst_boost_s   boost_s_bot   vss 3f
+cst_boost_bar boost_bar_bot vss 4f
 .ends wrac_sample

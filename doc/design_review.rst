@@ -17,8 +17,8 @@ Figures in the last column come from the sign-off run named under "Results" in t
    * - 1
      - A deselected bank unit with its bottom plate on ``vcm`` draws C (V* - vcm) from CF when the top node moves to V*. At gain 1 and 0.5 the output common mode falls far enough at ss_cold to push the drivers into triode.
      - fatal
-     - A deselected unit has its top plate tied to its own bottom plate, so it holds no charge and follows every move of the bank.
-     - ``cmsweep`` at every gain (vocm_err_mv at most 5.7 mV at tt), ``func``
+     - A deselected unit is not joined to the top node. Its capm plate is parked on ``vcm`` and its met3 plate stays on the bottom node, so it draws nothing from CF and puts no supply-tied part on the node that holds the sample.
+     - ``cmsweep`` at every gain (vocm_err_mv at most 11.5 mV at tt), ``func``
    * - 2
      - Strays on the summing node and half of the crowbar node's stray draw charge from CF when the top plates jump from ``vcm`` to V* at ``p_amp``, 45 to 70 mV of output common mode at ss_cold, and the jump also starves the input pair.
      - fatal
@@ -77,8 +77,8 @@ Figures in the last column come from the sign-off run named under "Results" in t
    * - 13
      - Because ``p_top`` lets the reset loop replace the top-plate charge, the sample is held on the floating bottom nodes. The column switch's level-dependent channel charge and the voltage-dependent channel capacitance of bottom-node select switches then reach the output, +5.8% of gain error at gain 2 at tt in the first netlist.
      - serious
-     - The gain-select switches sit on the top plates, and an NMOS dummy on each bottom node takes back the column switch's charge. The sampling scheme itself is unchanged.
-     - ``gain`` at every corner (+0.32% at tt, -0.72% to +0.73% over the corners)
+     - The gain-select switches sit on the top plates, and the column switches are bootstrapped NMOS devices whose gate stands a stored supply above ``col``, so their channel charge does not follow the level and no dummy is needed.
+     - ``gain`` at every corner (-0.44% at tt, -0.65% to -0.44% over the corners)
    * - 14
      - A CM feedforward push of exactly B = 1 outran the pull at the fast corners, which made a third common-mode path positive feedback.
      - serious

@@ -24,9 +24,9 @@ The amplifier is a two-stage pseudo-differential OTA with no tail source. Stage 
 | Phase | 5 MS/s, ns | 10 MS/s, ns | Closed switches |
 |---|---|---|---|
 | `p_rst` | 0 to 97 | 0 to 47 | each OTA input to its own output, CF output plates to `vcm` |
-| `p_shr_e` | 2 to 38 | 1 to 17 | CR top plate to `vcm` |
+| `p_shr_e` | 2 to 38 | 1 to 17 | CR top plate to `vcm`, CR boost capacitor to `col` |
 | `p_shr` | 2 to 40 | 1 to 18 | CR bottom plate to `col` |
-| `p_shs_e` | 44 to 78 | 21 to 37 | CS top plate to `vcm` |
+| `p_shs_e` | 44 to 78 | 21 to 37 | CS top plate to `vcm`, CS boost capacitor to `col` |
 | `p_shs` | 44 to 80 | 21 to 38 | CS bottom plate to `col` |
 | `p_top` | 82 to 198 | 40 to 99 | CR top plate to `inp`, CS top plate to `inn` |
 | `p_amp` | 100 to 198 | 50 to 99 | crowbar between the bottom plates, CF output plates to the outputs |
@@ -65,7 +65,7 @@ The OTA keeps the topology of "A 65nm, Low Voltage, Fully Differential, SC Progr
 | sync-tip clamp and line refresh (Sections 4.1 and 4.2) | CDS with a crowbar, top plates joined to the OTA during reset | a pixel's reset and signal levels are sampled 40 ns apart |
 | gains 0.5 and 1 | gains 0.5, 1 and 2 from MIM banks | the specification adds gain 2 |
 
-The `p_top` phase is new in WRAC. The pfet_01v8 inputs have a threshold near 1 V, so the OTA input common mode V* = vdd - Vsg lies far from `vcm` and moves with process, supply and temperature. Joining the top plates to the OTA while it is still in reset lets the reset loop, not CF, supply the charge that moves them from `vcm` to V*, and the output common mode then returns to the `vcm` stored on CF. Since that charge is taken while the bottom plates float, the sample is held on the bottom nodes, and the column switches carry NMOS dummies that take back their level-dependent channel charge.
+The `p_top` phase is new in WRAC. The pfet_01v8 inputs have a threshold near 1 V, so the OTA input common mode V* = vdd - Vsg lies far from `vcm` and moves with process, supply and temperature. Joining the top plates to the OTA while it is still in reset lets the reset loop, not CF, supply the charge that moves them from `vcm` to V*, and the output common mode then returns to the `vcm` stored on CF. Since that charge is taken while the bottom plates float, the sample is held on the bottom nodes. The column switches and the crowbar are therefore bootstrapped NMOS devices, whose channel charge does not follow the column level and which put no supply-tied junction or gate on the bottom nodes, and a deselected bank unit is parked on `vcm`.
 
 ## Results
 

@@ -73,3 +73,5 @@ The supply moves by up to 12.5 mV between the two sampling instants, so the col 
 - transfer timing in the bench pixel that leaves the column settled after `p_shr` falls.
 
 The `psrr` bench now runs at `reltol=1e-6` with a 30 ps maximum step, as the scratch deck did. On the final netlist it reads 41.3 to 44.1 dB over the 20 mismatch samples at tt (sign-off run at commit d395210, schematic), so the row stays open.
+
+The next step changed the scheme, with a bootstrapped column switch and crowbar (note: Bootstrapped column switch with the tops joined in reset).
