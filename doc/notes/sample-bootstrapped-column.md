@@ -65,7 +65,7 @@ The `loop`, `cmloop` and `noise` benches use the channel with static phases, whe
 | # | Change | `psrr`, dB, tt | `gain_error`, % (corners) | Other rows moved |
 |---|---|---|---|---|
 | 0 | previous netlist (note: Supply rejection and gain error of the sampler) | 42.6 at gain 2, fine deck, no mismatch | -0.75 (ss_cold) to +0.71 (ff_hot) | |
-| 1 | bootstrapped column switches and crowbar, dummies removed, deselected units parked on `vcm` | 53.3 at gain 2, single-gain `psrr` deck, no mismatch | -0.65 (ss_hot) to -0.44 (tt) | `fullscale_sweep` at most 0.65 %FS (was 1.64), `output_cm` 36.9 mV at ff_hot (was 13.0) |
+| 1 | bootstrapped column switches and crowbar, dummies removed, deselected units parked on `vcm` | 53.3 at gain 2 (single-gain deck), 61.7 at gain 1, 63.9 at gain 0.5, no mismatch | -0.65 (ss_hot) to -0.44 (tt) | `fullscale_sweep` at most 0.65 %FS (was 1.64), `output_cm` 36.9 mV at ff_hot (was 13.0) |
 
 ## Results
 
@@ -83,6 +83,7 @@ Every figure below comes from `signoff sim signoff/wrac.toml BENCH --corner CORN
 | `phase_margin` (`loop`) | 73.5 deg | 86.2 deg | 73.7 deg | | 58.2 deg | 50 deg |
 | `cm_stability` (`cmloop`) | 107.1 deg | | 122.3 deg | | 98.4 deg | 45 deg |
 | `psrr` (single-gain deck, no mismatch) | 53.3 dB at gain 2 | | | | | 50 dB |
+| `psrr` (scratch copy of the `psrr` bench, one gain a run, no mismatch) | 61.7 dB at gain 1, 63.9 dB at gain 0.5 | | | | | 50 dB |
 | `startup` (`startup`) | 148.6 ns | | | | | 1000 ns |
 | `dc_gain` (`loop`), stretch | 75.2 dB | 75.9 dB | 72.1 dB | | 72.2 dB | 60 dB |
 
