@@ -10,38 +10,40 @@ vvpix vpix 0 {vpix}
 ven en 0 {vdd}
 
 * GAIN SEQUENCE
-* Cycles 0 to 6 at gain 2, 7 to 12 at gain 1, 13 to 18 at gain 0.5.
-vg0 g0_src 0 pwl(0 {vdd} 2601n {vdd} 2601.3n 0)
-vg1 g1_src 0 pwl(0 {vdd} 1401n {vdd} 1401.3n 0)
+* Cycles 0 to 8 at gain 2, 9 to 16 at gain 1, 17 to 24 at gain 0.5.
+vg0 g0_src 0 pwl(0 {vdd} 3401n {vdd} 3401.3n 0)
+vg1 g1_src 0 pwl(0 {vdd} 1801n {vdd} 1801.3n 0)
 rg0 g0_src gsel0 200
 rg1 g1_src gsel1 200
 
 * RESET LEVEL SEQUENCE
 * Low and high end at each gain, changed while the reset transistor is off.
-vrl rlevel 0 pwl(0 {fd_low} 750n {fd_low} 751n {fd_high} 1350n {fd_high} 1351n {fd_low}
-+ 1950n {fd_low} 1951n {fd_high} 2550n {fd_high} 2551n {fd_low} 3150n {fd_low} 3151n {fd_high})
+vrl rlevel 0 pwl(0 {fd_low} 950n {fd_low} 951n {fd_high} 1750n {fd_high} 1751n {fd_low}
++ 2550n {fd_low} 2551n {fd_high} 3350n {fd_high} 3351n {fd_low} 4150n {fd_low} 4151n {fd_high})
 
 * PIXEL SEQUENCE
-* Full scale, dark and small step in turn at each reset level and gain, from cycle 1 on.
-vstep step 0 pwl(0 0 150n 0 151n {fd_full} 350n {fd_full} 351n 0 550n 0 551n {fd_small}
-+ 750n {fd_small} 751n {fd_full} 950n {fd_full} 951n 0 1150n 0 1151n {fd_small}
-+ 1350n {fd_small} 1351n {fd_full} 1550n {fd_full} 1551n 0 1750n 0 1751n {fd_small}
-+ 1950n {fd_small} 1951n {fd_full} 2150n {fd_full} 2151n 0 2350n 0 2351n {fd_small}
-+ 2550n {fd_small} 2551n {fd_full} 2750n {fd_full} 2751n 0 2950n 0 2951n {fd_small}
-+ 3150n {fd_small} 3151n {fd_full} 3350n {fd_full} 3351n 0 3550n 0 3551n {fd_small})
+* Full scale, two dark cycles and the small step in turn at each reset level and gain, from cycle 1 on.
+* The small step is read against the second dark cycle, so both follow a dark cycle and the lag of
+* the full-scale one drops out.
+vstep step 0 pwl(0 0 150n 0 151n {fd_full} 350n {fd_full} 351n 0 750n 0 751n {fd_small}
++ 950n {fd_small} 951n {fd_full} 1150n {fd_full} 1151n 0 1550n 0 1551n {fd_small}
++ 1750n {fd_small} 1751n {fd_full} 1950n {fd_full} 1951n 0 2350n 0 2351n {fd_small}
++ 2550n {fd_small} 2551n {fd_full} 2750n {fd_full} 2751n 0 3150n 0 3151n {fd_small}
++ 3350n {fd_small} 3351n {fd_full} 3550n {fd_full} 3551n 0 3950n 0 3951n {fd_small}
++ 4150n {fd_small} 4151n {fd_full} 4350n {fd_full} 4351n 0 4750n 0 4751n {fd_small})
 bsl slevel 0 v = v(rlevel) - v(step)
 xtb vdd vpix en gsel0 gsel1 rlevel slevel col outp outn channel_tb
 
 .control
-tran 0.1n 3800n
+tran 0.1n 5000n
 let vd = v(outp) - v(outn)
 compose gains values 2 2 1 1 0.5 0.5
 
 * ERRORS EACH CASE
-* The small step is read against the dark cycle before it, so the offset cancels.
+* The small step is read against the dark cycle just before it, so the offset cancels.
 let case = 0
 while case < 6
-  let k = 1 + 3 * case
+  let k = 1 + 4 * case
   let t_reset = k * 200n + 39.5n
   let t_signal = k * 200n + 79.5n
   let t_out = k * 200n + 196n
@@ -49,9 +51,9 @@ while case < 6
   meas tran full_signal find v(col) at=$&t_signal
   meas tran full_out find vd at=$&t_out
 
-  let t_reset = t_reset + 200n
-  let t_signal = t_signal + 200n
-  let t_out = t_out + 200n
+  let t_reset = t_reset + 400n
+  let t_signal = t_signal + 400n
+  let t_out = t_out + 400n
   meas tran dark_reset find v(col) at=$&t_reset
   meas tran dark_signal find v(col) at=$&t_signal
   meas tran dark_out find vd at=$&t_out

@@ -2,66 +2,74 @@ WRAC rejection of a 1 MHz supply tone at every gain, against a quiet run of the 
 .include channel_tb.spice
 .param vdd=1.8 vpix=1.8
 .param fd_reset=1.4 fd_mid=0.22 tone=0
-.param g0=1 g1=1
 .options reltol=1e-6
 
 vsup vdd 0 dc {vdd} sin({vdd} {tone} 1meg)
 vvpix vpix 0 {vpix}
 ven en 0 {vdd}
-vg0 gsel0 0 {g0 * vdd}
-vg1 gsel1 0 {g1 * vdd}
 vrl rlevel 0 {fd_reset}
 vsl slevel 0 {fd_reset - fd_mid}
+
+* GAIN SEQUENCE
+* Cycles 0 to 3 at gain 2, 4 and 5 at gain 1, 6 and 7 at gain 0.5. Each change comes 1 ns into a cycle,
+* before the clamps and column switches close, so the cycle that follows is already valid. Cycles 0
+* and 1 let the start-up and the tone's onset die out.
+vg0 g0_src 0 pwl(0 {vdd} 1201n {vdd} 1201.3n 0)
+vg1 g1_src 0 pwl(0 {vdd} 801n {vdd} 801.3n 0)
+rg0 g0_src gsel0 200
+rg1 g1_src gsel1 200
 xtb vdd vpix en gsel0 gsel1 rlevel slevel col outp outn channel_tb
 
 .control
-* Gain codes 2, 1 and 0.5.
-compose code0 values 1 1 0
-compose code1 values 1 0 0
-foreach gain_case 0 1 2
-  let g0 = code0[$gain_case]
-  let g1 = code1[$gain_case]
-  alterparam g0=$&g0
-  alterparam g1=$&g1
-
 * QUIET RUN
-  alterparam tone=0
-  reset
-  tran 0.1n 1200n 0 0.03n
-  set quiet_run = $curplot
-  let vd = v(outp) - v(outn)
-  compose quiet values 0 0 0 0 0
-  let k = 1
-  while k < 6
-    let t_out = k * 200n + 196n
-    let out = 1e3
-    meas tran out find vd at=$&t_out
-    let quiet[k - 1] = out
-    let k = k + 1
-  end
+* Vectors made before the first run stay in the const plot and can be read in both runs.
+compose read_cycles values 2 3 4 5 6 7
+tran 0.1n 1600n 0 0.03n
+let vd = v(outp) - v(outn)
+compose quiet values 0 0 0 0 0 0
+let k = 0
+while k < 6
+  let t_out = read_cycles[k] * 200n + 196n
+  meas tran out find vd at=$&t_out
+  let quiet[k] = out
+  let k = k + 1
+end
+setplot const
+let quiet_out = tran1.quiet
 
 * 50 MV TONE
-* Five cycles span one period of the tone, so every phase of it meets the two sampling instants.
-* A failed measurement leaves out at 1 kV, with opposite signs in the two runs, so the figure fails.
-  alterparam tone=0.05
-  reset
-  tran 0.1n 1200n 0 0.03n
-  let quiet_out = {$quiet_run}.quiet
-  let vd = v(outp) - v(outn)
-  let worst = 0
-  let k = 1
-  while k < 6
-    let t_out = k * 200n + 196n
-    let out = -1e3
-    meas tran out find vd at=$&t_out
-    let drift = abs(out - quiet_out[k - 1])
-    if drift > worst
-      let worst = drift
-    end
-    let k = k + 1
-  end
-  let psrr_db = 20 * log10(0.05 / worst)
-  print psrr_db
+let tone_volts = 0.05
+alterparam tone=$&tone_volts
+reset
+tran 0.1n 1600n 0 0.03n
+let vd = v(outp) - v(outn)
+compose drift values 0 0 0 0 0 0
+let k = 0
+while k < 6
+  let t_out = read_cycles[k] * 200n + 196n
+  meas tran out find vd at=$&t_out
+  let drift[k] = out - quiet_out[k]
+  let k = k + 1
+end
+
+* AMPLITUDE OF THE ERROR AT EACH GAIN
+* The error is linear in the tone, so at a fixed instant of the cycle it is A cos(phase) + B sin(phase)
+* of the tone's phase. Two cycles 72 degrees apart fix A and B, and the amplitude is the error at the
+* worst phase of the tone, not only at the phases that the record happens to meet.
+let gain_set = 0
+while gain_set < 3
+  let first = 2 * gain_set
+  let phase_a = read_cycles[first] * 2 * pi * 0.2
+  let phase_b = phase_a + 2 * pi * 0.2
+  let err_a = drift[first]
+  let err_b = drift[first + 1]
+  let det = sin(phase_b - phase_a)
+  let amp_cos = (err_a * sin(phase_b) - err_b * sin(phase_a)) / det
+  let amp_sin = (err_b * cos(phase_a) - err_a * cos(phase_b)) / det
+  let worst = sqrt(amp_cos^2 + amp_sin^2)
+  let psrr_db = 20 * log10(tone_volts / worst)
+  print err_a err_b psrr_db
+  let gain_set = gain_set + 1
 end
 .endc
 .end
