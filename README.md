@@ -25,37 +25,42 @@ WRAC is the column readout channel of an image sensor on SKY130. Every 200 ns it
 | `wrac_bias` | circuits/wrac_bias.spice | mirror tree from `iref`, power-down |
 | `wrac` | circuits/wrac.spice | top level, instances only |
 
+`wrac_cmff` and `wrac_out` are drawn by the Magic Tcl scripts layout/wrac_cmff.tcl and layout/wrac_out.tcl from the kit's device generators. The channel is simulated with their extracted netlists (capacitance only) and with the sampler and bias tree as schematics.
+
 ## Results
 
-The table below is the report of `signoff run signoff/wrac.toml` at commit d395210. Every figure comes from the schematic netlists with estimated wire loads, since no layout is drawn yet. "Worst" is the worst value over the five corners (and over the 20 mismatch samples where a row has them), and "Where" names the corner that gave it. The noise row is an estimate from .noise in the reset and amplify phases plus the sampled kT/C of the banks.
+The table below is the report of `signoff run signoff/wrac.toml` at commit edba203. The OTA core (`wrac_cmff`, `wrac_out`) ran as its extracted layout (capacitance only, parallel fingers merged) in every row at every corner, and the sampler and the bias tree ran as schematics with estimated wire loads. signoff labels such a row "on the schematic", because two of the four blocks have no layout. "Worst" is the worst value over the five corners (and over the 20 mismatch samples where a row has them), and "Where" names the corner that gave it. The noise row is an estimate from .noise in the reset and amplify phases plus the sampled kT/C of the banks. The supply rejection row prints one figure per gain for each sample.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 0.1% settling of a full-scale 1 V differential step at gain 2 | at most 80 | 73.47 | ns | ff_hot | 51.428 | 73.47 | met on the schematic |
-| gain error at gain 2 | at least -1, at most 1 | 0.73331 | % | ff_hot | -0.72121 | 0.73331 | met on the schematic |
-| differential loop phase margin, reset and amplify phases, every gain | at least 50 | 60.556 | deg | ff_hot | 60.556 | 93.926 | met on the schematic |
-| phase margin of each common-mode loop, reset and amplify phases | at least 45 | 110.23 | deg | ff_hot | 110.23 | 156.08 | met on the schematic |
-| differential rejection of a 1 MHz supply tone, worst mismatch sample | at least 50 | 41.344 | dB | tt sample 18 | 41.344 | 44.085 | missed on the schematic |
-| output common mode away from 0.9 V over the pixel reset-level sweep | at most 50 | 27.011 | mV | ss_cold | 1.0144 | 27.011 | met on the schematic |
-| output noise at gain 2, estimate from .noise plus sampled kT/C | at most 350 | 342.33 | uV | ff_cold temp=85 | 306.94 | 342.33 | met on the schematic |
-| supply power over a full conversion cycle | at most 4.5 | 3.8108 | mW | tt | 3.8108 | 3.8108 | met on the schematic |
-| worst output error of a multi-cycle record over all gains, typical corner | at most 2 | 0.18266 | %FS | tt | 0.0079125 | 0.18266 | met on the schematic |
-| worst output error of a multi-cycle record over all gains | at most 2 | 0.8384 | %FS | ss_cold | 0.0001472 | 0.8384 | met on the schematic |
-| time from enable or supply ramp to a settled operating point | at most 1000 | 247.83 | ns | ss_hot | 153.71 | 247.83 | met on the schematic |
+| 0.1% settling of a full-scale 1 V differential step at gain 2 | at most 80 | 68.659 | ns | ss_hot | 50.347 | 68.659 | met on the schematic |
+| gain error at gain 2 | at least -1, at most 1 | -0.66173 | % | ss_hot | -0.66173 | -0.44145 | met on the schematic |
+| differential loop phase margin, reset and amplify phases, every gain | at least 50 | 58.156 | deg | ff_hot | 58.156 | 94.036 | met on the schematic |
+| phase margin of each common-mode loop, reset and amplify phases | at least 45 | 98.222 | deg | ff_hot | 98.222 | 133.87 | met on the schematic |
+| differential rejection of a 1 MHz supply tone, worst mismatch sample | at least 50 | 52.302 | dB | tt sample 19 | 52.302 | 87.083 | met on the schematic |
+| output common mode away from 0.9 V over the pixel reset-level sweep | at most 50 | 36.958 | mV | ff_hot | 0.5774 | 36.958 | met on the schematic |
+| output noise at gain 2, estimate from .noise plus sampled kT/C | at most 350 | 339.51 | uV | ff_cold temp=85 | 301.41 | 339.51 | met on the schematic |
+| supply power over a full conversion cycle | at most 4.5 | 4.2102 | mW | tt | 4.2102 | 4.2102 | met on the schematic |
+| worst output error of a multi-cycle record over all gains, typical corner | at most 2 | 0.4947 | %FS | tt | 0.0060346 | 0.4947 | met on the schematic |
+| worst output error of a multi-cycle record over all gains | at most 2 | 0.71552 | %FS | ss_hot | 0.000789 | 0.71552 | met on the schematic |
+| time from enable or supply ramp to a settled operating point | at most 1000 | 175.97 | ns | ss_cold | 110.02 | 175.97 | met on the schematic |
 | model against transistors, settled differential output at 80 ns | at most 2 |  | mV |  |  |  | not measured |
-| open-loop differential DC gain | at least 60 | 73.376 | dB | ff_hot | 73.376 | 77.304 | met on the schematic (stretch) |
-| 0.1% settling of the full-scale step in the 10 MS/s timing | at most 40 | 47.375 | ns | ff_hot | 44.558 | 47.375 | missed on the schematic (stretch) |
-| output-referred differential offset before trim, mean and 3 sigma | no limit | -11.055 | mV | tt, 3sigma of 20 samples | -11.055 | 11.318 | measured on the schematic (stretch) |
-| full-scale differential error at both ends of the pixel reset-level sweep, every gain | at most 2 | 1.6281 | %FS | ss_cold | 0.01198 | 1.6281 | met on the schematic |
+| open-loop differential DC gain | at least 60 | 72.108 | dB | ss_hot | 72.108 | 76.299 | met on the schematic (stretch) |
+| 0.1% settling of the full-scale step in the 10 MS/s timing | at most 40 | 46.339 | ns | ff_hot | 43.67 | 46.339 | missed on the schematic (stretch) |
+| output-referred differential offset before trim, mean and 3 sigma | no limit | -10.005 | mV | tt, 3sigma of 20 samples | -10.005 | 8.8847 | measured on the schematic (stretch) |
+| full-scale differential error at both ends of the pixel reset-level sweep, every gain | at most 2 | 0.65022 | %FS | ss_hot | 0.04526 | 0.65022 | met on the schematic |
+| gain error of a 4 mV CDS read against the dark cycle before it, both ends of the pixel reset-level sweep, every gain: 1% of the gain row plus 1% for the level-dependent charge injection of the column switch at a few mV | at least -2, at most 2 | -0.80239 | % | ss_cold | -0.80239 | 0.04998 | met on the schematic |
+| full-scale differential error in the small-CDS record, same bound as the function row | at most 2 | 0.67464 | %FS | ss_hot | 0.056465 | 0.67464 | met on the schematic |
+| largest gate-to-source or gate-to-drain voltage of the boosted column switches and crowbar, full-scale and dark cycles at a 1.6 V reset level; the devices are rated for 1.98 V | at most 1.98 | 1.8278 | V | ff_cold | 1.4558 | 1.8278 | met on the schematic |
 
-Two rows are open, and both are listed in signoff/pending: the supply rejection (41.3 dB against 50 dB, analysed in the note "Supply rejection and gain error of the sampler") and the model row, whose real-number model is not built yet. The shortest bench of each block was also run at the range crossings outside CI (`make crossings`, recorded in "Range crossings"), and every row held there.
+One row of the specification is open and listed in signoff/pending: the model row, whose real-number model is not built yet. The stretch row for 10 MS/s settling is missed (46.3 ns against 40 ns) and gates nothing. The drawn blocks have their own configurations: `signoff run signoff/wrac_cmff.toml` passes DRC, LVS and its stage-1 gain row (at least 37.8 dB), and catches the planted layout fault. `signoff run signoff/wrac_out.toml` passes DRC and LVS, and its stage-2 row, the gain lost at full-scale swing, is missed at ss_cold (4.48 dB against 4 dB) and listed in signoff/pending with the note "Stage 2: gain lost at full-scale output swing at ss_cold". The shortest bench of each block was also run at the range crossings outside CI (`make crossings`, recorded in "Range crossings").
 
 ## Use
 
 On a fresh machine with the tools listed below, two commands cover the work:
 
     make demo    # five pixels through the channel at tt; prints the outputs and writes build/demo/cycle.png
-    make test    # signoff run on every configuration in signoff/, then the open items
+    make test    # draws and extracts the OTA core, signoff run on every configuration in signoff/, then the open items
 
 The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f224c, from the schematic netlists at tt. It shows the column line and both outputs over a settling cycle, a dark pixel and pixels at a third, two thirds and all of full scale.
 
@@ -68,8 +73,11 @@ The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f
 | `signoff` | the project's sign-off: runs the benches at every corner and mismatch sample and holds each figure to the specification |
 | ngspice 45 | every bench and the demo |
 | SKY130 PDK under `$PDK_ROOT` | device models (libs.tech/combined) |
+| Magic | draws the OTA core from the layout scripts; signoff also runs its DRC and extraction |
+| netgen, KLayout | LVS and the kit's DRC deck, run by signoff |
 | GNU make, patch | targets, and the planted faults that signoff applies to a copy |
 | python3-matplotlib | the demo's plot |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout plots in doc/, made by layout/layout_png.py outside CI |
 
 ## Layout of the repository
 
@@ -77,7 +85,8 @@ The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f
 |---|---|
 | circuits/ | hand-written SPICE of the four blocks and the top level |
 | benches/ | ngspice decks of the sign-off benches, the bench pixel (pixel4t) and the ADC load |
-| signoff/ | wrac.toml (benches, faults, own rows), the locked wrac.limits.toml, and pending |
-| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
+| layout/ | Magic Tcl scripts of the two drawn blocks, the finger-merging script for their extraction, and the layout plot script |
+| signoff/ | wrac.toml (benches, faults, own rows), wrac_cmff.toml and wrac_out.toml (the drawn blocks alone: DRC, LVS, one row each), the locked wrac.limits.toml, and pending |
+| tests/ | tests of the plot and merge scripts, their inputs (tests/cases/), and the planted faults (tests/faults/), each a patch that signoff applies to a copy |
 | demo/ | the demo deck and its plot script |
 | doc/ | datasheet, design review, and notes on each design failure |

@@ -11,7 +11,7 @@ The amplifier is a two-stage pseudo-differential OTA with no tail source. Stage 
 | Pin | Direction | Description |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V, shared with the compression logic |
-| `col` | in | column line from the pixel source follower, 0.35 to 1.2 V (the reset-level sweep of bench `cmsweep` reaches 1.25 V at tt, and its rows hold there) |
+| `col` | in | column line from the pixel source follower, 0.35 to 1.32 V (the benches drive it from 0.37 V at ss_cold to 1.32 V at ff_hot, where a 1.6 V floating-diffusion reset sits 0.28 V above the column) |
 | `vcm` | in | 0.9 V reference from the ADC, used as top-plate clamp level and output common mode |
 | `iref` | in | 10 uA into the pin from the chip's reference |
 | `en` | in | high: active; low: every branch off, and `iref` is diverted to `vss` |
@@ -64,9 +64,26 @@ The OTA keeps the topology of "A 65nm, Low Voltage, Fully Differential, SC Progr
 | switched-capacitor CMFB in the PGA testbench | common-mode feedback from the cascade and from the charge on CF | no clocked CMFB, so no extra phase or charge injection on the outputs |
 | sync-tip clamp and line refresh (Sections 4.1 and 4.2) | CDS with a crowbar, top plates joined to the OTA during reset | a pixel's reset and signal levels are sampled 40 ns apart |
 | gains 0.5 and 1 | gains 0.5, 1 and 2 from MIM banks | the specification adds gain 2 |
+| transmission gates on every sampling switch | bootstrapped NMOS column switches and crowbar, transmission gates elsewhere | a PMOS n-well junction on a bottom node couples the supply into the held sample (42.6 dB of supply rejection against the 50 dB row) |
 
 The `p_top` phase is new in WRAC. The pfet_01v8 inputs have a threshold near 1 V, so the OTA input common mode V* = vdd - Vsg lies far from `vcm` and moves with process, supply and temperature. Joining the top plates to the OTA while it is still in reset lets the reset loop, not CF, supply the charge that moves them from `vcm` to V*, and the output common mode then returns to the `vcm` stored on CF. Since that charge is taken while the bottom plates float, the sample is held on the bottom nodes. The column switches and the crowbar are therefore bootstrapped NMOS devices, whose channel charge does not follow the column level and which put no supply-tied junction or gate on the bottom nodes, and a deselected bank unit is parked on `vcm`.
 
+We kept `p_top` in reset and took every supply-tied part off the bottom nodes rather than return to classic bottom-plate sampling, where the tops would be joined only after `p_rst` opens. That scheme was built and run too (note "Bottom-plate sampling restored"). Its common-mode kick of (Cb' + Ctp)(V* - vcm) / CF needed a switched capacitor driven from a replica of V*, and it still left 48.4 mV of output CM error against the 50 mV row and 347.6 uV of noise against 350 uV, where the bootstrapped scheme leaves 36.9 mV and 338.9 uV. Clamping the top plates to the OTA's own reset level V* instead of `vcm` was rejected without a build. V* follows the supply one to one through loop B, so the two clamps, 40 ns apart, would put C / CF times the supply change between them at the output (about 25 mV for the 50 mV tone).
+
+## Layout
+
+The OTA core is drawn by two Magic Tcl scripts (layout/wrac_cmff.tcl, layout/wrac_out.tcl) from the kit's device generators, extracted with capacitance only, and simulated in the channel in place of its schematic. `make layout` draws both cells into build/ and extracts them. The sampler and the bias tree are simulated as schematics with estimated wire loads.
+
+| Cell | Area | Extracted wiring capacitance (`CELL.wiring_fF`) | Matching |
+|---|---|---|---|
+| `wrac_cmff` | 7113 um2 | 1179 fF | input pair interdigitated in a centre-symmetric order with dummies at both ends in one ring and n-well; z diodes, pull mirrors and CM copies interleaved in mirrored order |
+| `wrac_out` | 16311 um2 | 1466 fF | drivers and loads interdigitated with dummies; CC units of the two sides in mirrored columns; RZ from the kit's high-resistance poly |
+
+The figures come from `signoff run signoff/wrac_cmff.toml` and `signoff run signoff/wrac_out.toml`, which pass DRC and LVS. The plots doc/wrac_cmff_layout.png and doc/wrac_out_layout.png are made by layout/layout_png.py from the GDS that signoff writes.
+
+![wrac_cmff](wrac_cmff_layout.png)
+![wrac_out](wrac_out_layout.png)
+
 ## Results
 
-The figures of each specification row, with the run that made them, are in the README under "Results". They come from the schematic netlists with estimated wire loads. No layout is drawn yet.
+The figures of each specification row, with the run that made them, are in the README under "Results". They come from the extracted OTA core and the schematic sampler and bias tree.
