@@ -113,9 +113,18 @@ We ran the fine `psrr` deck at gain 2, tt, without mismatch, once quiet and then
 
 In the cycles with the largest error (3 and 5) the error doubles with the tone (ratio 2.4 both), so that part is the circuit's. Cycle 1 does not scale, and the same circuit and settings read 107.8 uV worst (53.3 dB) in the single-gain bench run, against 61.9 uV (58.1 dB) here. The integration error is therefore still some tens of uV at these settings, a large share of the 158 uV that 50 dB allows.
 
+The `psrr` bench was later cut to one pair of runs that covers the three gains (cycles 2 and 3 at gain 2, 4 and 5 at gain 1, 6 and 7 at gain 0.5) and fits the error at the worst phase of the tone from two cycles 72 degrees apart. We ran that deck at tt without mismatch, once as signoff runs it (50 mV) and once from a scratch copy with a 25 mV tone. The fitted worst-phase error, in uV:
+
+| Tone | Gain 2 | Gain 1 | Gain 0.5 |
+|---|---|---|---|
+| 50 mV | 83.4 (55.6 dB) | 56.5 (59.0 dB) | 21.6 (67.3 dB) |
+| 25 mV | 32.8 (57.7 dB) | 18.2 (62.8 dB) | 17.2 (63.3 dB) |
+
+At gains 2 and 1 the error grows faster than the tone (2.5 and 3.1 times for twice the tone), so it is the circuit's and not the integrator's. At gain 0.5 both tones read near 20 uV, which is the floor of the integration at these settings, an eighth of the 158 uV that 50 dB allows.
+
 ## Not run
 
-- `psrr` with 20 mismatch samples has not been run at any gain. The three-gain bench runs six fine transients of 1200 ns each, more than 30 minutes per sample on one thread on a loaded machine, so its time-out in the configuration was raised to 120 minutes.
+- `psrr` with 20 mismatch samples was first left out, because the six-transient deck took more than 30 minutes a sample on one thread. With the two-run deck and the extracted core's fingers merged it takes about 200 s, and the sign-off run named in the README reads at least 52.3 dB at gain 2, 55.4 dB at gain 1 and 58.9 dB at gain 0.5 over the 20 samples.
 - `settle_fast` was not run. `startup` was run at tt only, `noise` not at ss_hot, `loop` not at ff_cold, `cmloop` not at ss_cold and ff_cold.
 - The crowbar boost's stored level was not measured in the amplify phase. The 0.85 vdd anchor comes from the crowbar's largest gate-to-source voltage in the gate-stress runs (1.58 V at tt, 1.61 V at ff_hot).
 - No layout of `wrac_sample` is drawn, so the boost nodes carry estimated strays only.
