@@ -1,12 +1,11 @@
 import re
 import sys
-from collections import OrderedDict
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 
 
 def parse_params(words):
-    params = OrderedDict()
+    params = {}
     for word in words:
         key, _, value = word.partition("=")
         params[key.lower()] = value
@@ -23,8 +22,9 @@ def number(text):
 
 def merge(lines):
     """Joins MOS fingers that share every terminal, model, W and L into one device with nf fingers."""
-    devices = OrderedDict()
+    devices = {}
     kept = []
+    placed = False
     for line in lines:
         words = line.split()
         if not words or words[0][0] not in "Xx" or len(words) < 6 or not MOS.match(words[5]):
@@ -44,8 +44,9 @@ def merge(lines):
         entry["fingers"] += 1
         for name in ("ad", "as", "pd", "ps"):
             entry[name] += number(params[name])
-        if None not in kept:
+        if not placed:
             kept.append(None)
+            placed = True
 
     merged = []
     for index, (key, entry) in enumerate(devices.items()):
