@@ -17,6 +17,10 @@ xtb vdd vpix en gsel0 gsel1 rlevel slevel col outp outn channel_tb
 .control
 tran 0.1n 400n
 
+* PIN RECORD
+* The model bench replays these pins into the real-number model.
+wrdata settle_pins.txt v(col) v(xtb.vcm) v(vdd) v(en) v(gsel0) v(gsel1) v(xtb.p_rst) v(xtb.p_shr_e) v(xtb.p_shr) v(xtb.p_shs_e) v(xtb.p_shs) v(xtb.p_top) v(xtb.p_amp) v(outp) v(outn)
+
 * SETTLING
 let vd = v(outp) - v(outn)
 meas tran vfinal find vd at=396n
