@@ -4,9 +4,10 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CORNERS := ss_cold ff_hot_lowsupply ss_cold_highsupply ff_passives_high ss_passives_low
 CROSSING_BENCHES := gain loop cmloop startup
+FRAME_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 DEMO := build/demo
 
-.PHONY: test demo crossings draw layout clean
+.PHONY: test demo crossings frame draw layout clean
 
 test: layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
@@ -30,6 +31,13 @@ crossings:
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 | grep -E '^row' || echo "row $$bench: no result at $$corner"; \
 	done; done | tee build/crossings.log
+
+# Full-frame linearity record on the model at each corner's parameters, outside CI.
+frame: layout
+	@mkdir -p build/frame
+	@$(SIGNOFF) sim signoff/wrac.toml model --out build/frame --samples 0 -j 5 > build/frame/model.log 2>&1 \
+		|| { tail -20 build/frame/model.log; exit 1; }
+	@tclsh model/frame.tcl build/frame $(FRAME_CORNERS) | tee build/frame/frame.md
 
 # Every drawn block, with its generated subcells, into build/layout
 draw:
