@@ -12,6 +12,7 @@ DEMO := build/demo
 test: layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	tclsh tests/test_model.tcl
+	tclsh tests/test_model_measure.tcl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=$$?; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [pwd]
+source [file join $root benches model_measure.tcl]
 set cells {wrac_bias wrac_sample wrac_cmff wrac_out}
 set pi 3.141592653589793
 
@@ -76,104 +77,9 @@ proc figure {figures key} {
     return $value
 }
 
-# WRDATA FILES
-# ngspice writes a scale column before each vector. Rows come back as the scale and the vectors.
-proc read_vectors {path count} {
-    if {![file readable $path]} { fail "missing $path" }
-    set channel [open $path]
-    set rows {}
-    while {[gets $channel line] >= 0} {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} continue
-        if {[llength $words] != 2 * $count} { fail "$path: expected [expr {2 * $count}] columns, found [llength $words]" }
-        set row [list [lindex $words 0]]
-        foreach {scale value} $words {
-            if {![string is double -strict $value]} { fail "$path: not a number: $value" }
-            lappend row $value
-        }
-        lappend rows $row
-    }
-    close $channel
-    if {[llength $rows] < 2} { fail "$path holds no waveform" }
-    return $rows
-}
-
-proc sample {rows column time} {
-    set previous [lindex $rows 0]
-    foreach row $rows {
-        set t [lindex $row 0]
-        if {$t >= $time} {
-            set t0 [lindex $previous 0]
-            set v0 [lindex $previous $column]
-            set v1 [lindex $row $column]
-            if {$t == $t0} { return $v1 }
-            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t - $t0)}]
-        }
-        set previous $row
-    }
-    fail "time $time lies past the end of the record"
-}
-
-# First time after $after that column crosses half of the supply in the given direction.
-proc edge {rows column supply after direction} {
-    set level [expr {$supply / 2.0}]
-    set previous {}
-    foreach row $rows {
-        set t [lindex $row 0]
-        if {$t > $after && $previous ne {}} {
-            set v0 [lindex $previous $column]
-            set v1 [lindex $row $column]
-            if {($direction > 0 && $v0 < $level && $v1 >= $level) || ($direction < 0 && $v0 > $level && $v1 <= $level)} {
-                set t0 [lindex $previous 0]
-                return [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t - $t0)}]
-            }
-        }
-        set previous $row
-    }
-    fail "no edge after $after in column $column"
-}
-
-# LOOP FIT
-# T(f) = T0 (1 + jf/fz) / ((1 + jf/fp1) (1 + jf/fp2)). fp1 is the -3 dB point, and fp2 and fz are
-# searched on a grid for the least error in phase and magnitude within a factor of 4 of crossover.
-proc loop_fit {rows} {
-    set t0 [lindex $rows 0 1]
-    set pole1 {}
-    set crossover {}
-    foreach row $rows {
-        lassign $row f magnitude
-        if {$pole1 eq {} && $magnitude < $t0 / sqrt(2.0)} { set pole1 $f }
-        if {$crossover eq {} && $magnitude < 1.0} { set crossover $f }
-    }
-    if {$pole1 eq {} || $crossover eq {}} { fail "the amplify-phase loop has no pole or no crossover" }
-    set points {}
-    foreach row $rows {
-        lassign $row f magnitude degrees
-        if {$f >= $crossover / 4.0 && $f <= $crossover * 4.0} { lappend points $f $magnitude $degrees }
-    }
-    set best {}
-    for {set i 0} {$i <= 60} {incr i} {
-        set pole2 [expr {$crossover * 0.3 * pow(1000.0, $i / 60.0)}]
-        for {set j -61} {$j <= 61} {incr j} {
-            if {$j == 0} continue
-            if {abs($j) == 61} { set zero [expr {$j > 0 ? 1e15 : -1e15}] } else {
-                set zero [expr {($j > 0 ? 1 : -1) * $crossover * 0.3 * pow(1000.0, (abs($j) - 1) / 59.0)}]
-            }
-            set error 0.0
-            foreach {f magnitude degrees} $points {
-                set phase [expr {(-atan($f / $pole1) - atan($f / $pole2) + atan($f / $zero)) * 180.0 / 3.141592653589793}]
-                set gain [expr {$t0 * sqrt(1.0 + ($f / $zero) ** 2) / sqrt((1.0 + ($f / $pole1) ** 2) * (1.0 + ($f / $pole2) ** 2))}]
-                set error [expr {$error + ($phase - $degrees) ** 2 + (20.0 * log10($gain / $magnitude)) ** 2}]
-            }
-            if {$best eq {} || $error < [lindex $best 0]} { set best [list $error $pole2 $zero] }
-        }
-    }
-    return [list $t0 $pole1 $crossover [lindex $best 1] [lindex $best 2] [expr {sqrt([lindex $best 0] / ([llength $points] / 3))}]]
-}
-
 # PARAMETERS FROM THE CHANNEL
 set small [run_deck model_params benches/model_params.spice]
-set a0 [figure $small open_gain]
+set a0 [lindex [low_frequency [read_vectors [file join $dir model_reset_loop.txt] 2]] 0]
 set unit_cap [figure $small unit_cap]
 set reset_cm [figure $small reset_cm]
 set supply_diff [figure $small supply_diff]
@@ -193,31 +99,10 @@ run_deck model_transfer benches/model_transfer.spice
 set transfer [read_vectors [file join $dir model_transfer.txt] 7]
 set vdd $env(SIGNOFF_VDD)
 set loop_gain [expr {2.0 * $a0 * $beta / (1.0 + $a0 * $beta)}]
-foreach cycle {0 1} {
-    set start [expr {$cycle * 200e-9}]
-    set reset_edge [edge $transfer 3 $vdd $start -1]
-    set signal_edge [edge $transfer 4 $vdd $start -1]
-    set pin($cycle) [expr {([sample $transfer 2 $reset_edge] - [sample $transfer 1 $reset_edge])
-                          - ([sample $transfer 2 $signal_edge] - [sample $transfer 1 $signal_edge])}]
-    set out_time [expr {$start + 196e-9}]
-    set held($cycle) [expr {-([sample $transfer 6 $out_time] - [sample $transfer 7 $out_time]) / $loop_gain}]
-}
-if {abs($pin(1) - $pin(0)) < 0.05} { fail "the half-scale cycle moved the column by less than 50 mV" }
-set sample_gain [expr {($held(1) - $held(0)) / ($pin(1) - $pin(0))}]
-set sample_offset [expr {$held(0) - $sample_gain * $pin(0)}]
+lassign [transfer_fit $transfer $vdd $loop_gain] sample_gain sample_offset
 
-# Slew rate: the steepest output edge of the half-scale cycle.
-set slew 0.0
-set previous {}
-foreach row $transfer {
-    set t [lindex $row 0]
-    if {$t > 300e-9 && $t < 330e-9 && $previous ne {}} {
-        set rate [expr {abs(([lindex $row 6] - [lindex $row 7]) - ([lindex $previous 6] - [lindex $previous 7]))
-                        / ($t - [lindex $previous 0])}]
-        if {$rate > $slew} { set slew $rate }
-    }
-    set previous $row
-}
+# Slew rate: the steepest output edge of the second cycle.
+set slew [steepest $transfer 6 7 300e-9 330e-9]
 
 set noise [run_deck model_noise benches/noise.spice]
 set noise_ota [expr {sqrt([figure $noise held_uv] ** 2 + [figure $noise amplify_uv] ** 2) * 1e-6}]
@@ -264,10 +149,7 @@ while {[gets $channel line] >= 0} {
 close $channel
 
 # AGREEMENT
-set amplify_edge [edge $pins 13 $vdd 200e-9 1]
-set read_time [expr {$amplify_edge + 80e-9}]
-set transistor_v [expr {[sample $pins 14 $read_time] - [sample $pins 15 $read_time]}]
-set model_v [expr {[sample $record 1 $read_time] - [sample $record 2 $read_time]}]
+lassign [agreement $pins $record $vdd] transistor_v model_v error_mv
 
 puts [format "transistor_out_v = %.6f" $transistor_v]
 puts [format "model_out_v = %.6f" $model_v]
@@ -282,4 +164,8 @@ puts [format "model_cm_tau_ns = %.2f" [expr {1e9 / (2.0 * $pi * $cm_unity)}]]
 puts [format "model_sample_gain = %.5f" $sample_gain]
 puts [format "model_sample_offset_mv = %.3f" [expr {$sample_offset * 1e3}]]
 puts [format "model_noise_ota_uv = %.1f" [expr {$noise_ota * 1e6}]]
-puts [format "error_mv = %.4f" [expr {abs($model_v - $transistor_v) * 1e3}]]
+puts [format "model_unit_cap_ff = %.1f" [expr {$unit_cap * 1e15}]]
+puts [format "model_reset_cm_v = %.4f" $reset_cm]
+puts [format "model_supply_diff_db = %.1f" [expr {20.0 * log10($supply_diff)}]]
+puts [format "model_supply_cm_db = %.1f" [expr {20.0 * log10($supply_cm)}]]
+puts [format "error_mv = %.4f" $error_mv]

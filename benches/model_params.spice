@@ -56,8 +56,7 @@ foreach phase_case 0 1
   alter @iinjp[acmag] = 0
   alter @iinjn[acmag] = 0
   if $phase_case = 0
-    let open_gain = loop_mag[0]
-    print open_gain
+    wrdata model_reset_loop.txt loop_mag loop_deg
     alter @vunit[acmag] = 1
     ac lin 1 1meg 1meg
     let unit_cap = mag(i(vunit)) / (2 * pi * 1meg)
