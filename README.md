@@ -60,7 +60,11 @@ One row of the specification is open and listed in signoff/pending: the model ro
 On a fresh machine with the tools listed below, two commands cover the work:
 
     make demo    # five pixels through the channel at tt; prints the outputs and writes build/demo/cycle.png
-    make test    # draws and extracts the OTA core, signoff run on every configuration in signoff/, then the open items
+    make test    # model and measurement tests, draws and extracts the OTA core, signoff run on every configuration, then the open items
+
+`make demo` needs only ngspice, the PDK and the Debian package python3-matplotlib. `make test` needs every tool in the table below, and .ci/run installs the Debian packages among them (make, patch, tcl, python3-matplotlib).
+
+`make frame` runs the full-frame linearity record on the real-number model at each corner's parameters (outside CI, a few minutes), and `make crossings` runs the shortest bench of each block at the range crossings.
 
 The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f224c, from the schematic netlists at tt. It shows the column line and both outputs over a settling cycle, a dark pixel and pixels at a third, two thirds and all of full scale.
 
@@ -77,6 +81,8 @@ The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f
 | netgen, KLayout | LVS and the kit's DRC deck, run by signoff |
 | GNU make, patch | targets, and the planted faults that signoff applies to a copy |
 | python3-matplotlib | the demo's plot |
+| Tcl (`tclsh`) | the model bench, the frame record and the model and measurement tests |
+| Icarus Verilog 13 | the real-number model in the model bench, its tests and the frame record |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout plots in doc/, made by layout/layout_png.py outside CI |
 
 ## Layout of the repository
@@ -87,6 +93,7 @@ The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f
 | benches/ | ngspice decks of the sign-off benches, the bench pixel (pixel4t) and the ADC load |
 | layout/ | Magic Tcl scripts of the two drawn blocks, the finger-merging script for their extraction, and the layout plot script |
 | signoff/ | wrac.toml (benches, faults, own rows), wrac_cmff.toml and wrac_out.toml (the drawn blocks alone: DRC, LVS, one row each), the locked wrac.limits.toml, and pending |
-| tests/ | tests of the plot and merge scripts, their inputs (tests/cases/), and the planted faults (tests/faults/), each a patch that signoff applies to a copy |
+| model/ | the real-number SystemVerilog model of the channel, its replay testbench for the model bench, and the frame record |
+| tests/ | tests of the model, the measurements and the plot and merge scripts, their inputs (tests/cases/), and the planted faults (tests/faults/), each a patch that signoff applies to a copy |
 | demo/ | the demo deck and its plot script |
 | doc/ | datasheet, design review, and notes on each design failure |
