@@ -18,6 +18,24 @@ The stage-1 bench of `signoff/wrac_cmff.toml` gives 40.5 dB at ss_cold (37.8 dB 
 
 At ss_cold the supply is 1.62 V, so a load on the high output keeps 0.22 V of source-drain voltage against a Vdsat of 0.124 V. Its output conductance rises from 43 uS at mid-swing to 116 uS. The driver on the low output keeps 0.40 V against a Vdsat of 0.132 V, and its conductance rises from 35 uS to 72 uS. Both devices are at L = 0.5 um. These values are from the operating point of the schematic at ss_cold, printed by a copy of the bench outside the repository.
 
+## Attempts
+
+Each attempt changed only circuits/wrac_out.spice in a scratch copy and ran `signoff sim signoff/wrac_out.toml out_swing --corner C --schematic`, so the figures below are schematic figures of stage 2 alone. The loop and settling figures come from `signoff sim signoff/wrac.toml BENCH --corner C --schematic --samples 0` on the same copy, with the whole channel as schematics.
+
+| Attempt | Loss at ss_cold | tt | ff_hot | Other figures |
+|---|---|---|---|---|
+| as drawn (loads 360/0.5, drivers 64/0.5) | 4.50 dB | 2.45 dB | 2.14 dB | phase margin 61.5 deg at ff_hot |
+| loads 432/0.6 | 4.60 dB | 2.57 dB | 2.30 dB | |
+| loads 720/1 | 4.34 dB | 2.21 dB | 1.78 dB | both gains rise by 5 dB, the loss stays |
+| loads 540/0.5 | 4.81 dB | 2.74 dB | 2.45 dB | the load current rises with W, since the loads mirror `x1` |
+| loads 720/0.5 | 5.12 dB | 2.97 dB | 2.72 dB | as above |
+| drivers 90/0.7 | 4.32 dB | 2.45 dB | 2.25 dB | |
+| drivers 128/1, detectors 8/1 | 4.01 dB | 2.26 dB | 2.09 dB | |
+| drivers 192/1.5, detectors 12/1.5 | 3.76 dB | 2.10 dB | 2.00 dB | phase margin 49.3 deg at ff_hot, under the 50 deg row |
+| drivers 192/1.5, detectors 12/1.5, RZ l = 4.5 um | 3.76 dB | 2.10 dB | 2.00 dB | phase margin 57.4 deg at ff_hot and 74.7 deg at ss_hot, settling 71.8 ns at ss_hot and 65.0 ns at ff_hot, CM margins 98.9 deg at ff_hot |
+
+The loss follows the drivers, not the loads. A longer load raises the gain at mid-swing and at full scale alike, because the high-side load is near triode at full scale whatever its length. A longer driver keeps the low-side driver's output conductance down at 0.4 V. Its gate adds to `o1`, which lowers the output pole, and a larger RZ moves the zero back onto that pole.
+
 ## Fix
 
-Not made yet. The sizes of the stage-2 loads and drivers are set with the common-mode loops, and a longer L for the loads (or a lower output common mode at the low supply) is the likely cure. The row stays unmet until then.
+The last attempt meets the row on the schematic and keeps the channel's rows that it was run against. It has to be drawn before it can replace the current stage 2, since `wrac_out` is simulated extracted.
