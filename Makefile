@@ -5,8 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CORNERS := ss_cold ff_hot_lowsupply ss_cold_highsupply ff_passives_high ss_passives_low
 CROSSING_BENCHES := gain loop cmloop startup
 DEMO := build/demo
+PLOTS := build/plots
+SIM := $(SIGNOFF) sim --samples 0
 
-.PHONY: test demo crossings draw layout clean
+.PHONY: test demo crossings plots draw layout clean
 
 test: layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
@@ -30,6 +32,18 @@ crossings:
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 | grep -E '^row' || echo "row $$bench: no result at $$corner"; \
 	done; done | tee build/crossings.log
+
+# Datasheet plots from named runs, outside CI
+plots: layout
+	@mkdir -p $(PLOTS)
+	$(SIM) signoff/wrac.toml settle --corner ss_hot --out $(PLOTS)/settle_ss_hot -j 1
+	$(SIM) signoff/wrac.toml model --corner tt --out $(PLOTS)/model_tt -j 1
+	$(SIM) doc/plots/plots.toml noise_density --corner tt --at temp=85 --out $(PLOTS)/noise_tt_85 -j 1
+	$(SIM) signoff/wrac.toml cmsweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(PLOTS)/cmsweep -j 2
+	$(PYTHON) doc/plots/datasheet_plots.py settle $(PLOTS)/settle_ss_hot ss_hot doc/settle_ss_hot.png
+	$(PYTHON) doc/plots/datasheet_plots.py loop $(PLOTS)/model_tt tt doc/loop_tt.png
+	$(PYTHON) doc/plots/datasheet_plots.py noise $(PLOTS)/noise_tt_85 tt_temp_85.0 doc/noise_density_hot.png
+	$(PYTHON) doc/plots/datasheet_plots.py cmsweep $(PLOTS)/cmsweep doc/output_cm_sweep.png
 
 # Every drawn block, with its generated subcells, into build/layout
 draw:
