@@ -64,6 +64,8 @@ On a fresh machine with the tools listed below, two commands cover the work:
 
 The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f224c, from the schematic netlists at tt. It shows the column line and both outputs over a settling cycle, a dark pixel and pixels at a third, two thirds and all of full scale.
 
+`make plots` draws the datasheet plots outside CI. It runs four `signoff sim` runs into build/plots/ with the extracted OTA core and writes the PNG files in doc/ (datasheet, section "Plots").
+
 `make test` is what CI runs (.ci/run, which first installs the Debian packages it needs). Its verdict is the last line of each `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints.
 
 ## Tools
@@ -76,7 +78,7 @@ The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f
 | Magic | draws the OTA core from the layout scripts; signoff also runs its DRC and extraction |
 | netgen, KLayout | LVS and the kit's DRC deck, run by signoff |
 | GNU make, patch | targets, and the planted faults that signoff applies to a copy |
-| python3-matplotlib | the demo's plot |
+| python3-matplotlib | the demo's plot and the datasheet plots |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout plots in doc/, made by layout/layout_png.py outside CI |
 
 ## Layout of the repository
@@ -89,4 +91,4 @@ The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f
 | signoff/ | wrac.toml (benches, faults, own rows), wrac_cmff.toml and wrac_out.toml (the drawn blocks alone: DRC, LVS, one row each), the locked wrac.limits.toml, and pending |
 | tests/ | tests of the plot and merge scripts, their inputs (tests/cases/), and the planted faults (tests/faults/), each a patch that signoff applies to a copy |
 | demo/ | the demo deck and its plot script |
-| doc/ | datasheet, design review, and notes on each design failure |
+| doc/ | datasheet, design review, notes on each design failure, and the datasheet plots with their script and deck (doc/plots/) |

@@ -87,3 +87,21 @@ The figures come from `signoff run signoff/wrac_cmff.toml` and `signoff run sign
 ## Results
 
 The figures of each specification row, with the run that made them, are in the README under "Results". They come from the extracted OTA core and the schematic sampler and bias tree.
+
+### Plots
+
+`make plots` runs the four `signoff sim` runs below into build/plots/ and draws each plot from its run with doc/plots/datasheet_plots.py. In every run the OTA core is its extracted layout (capacitance only, parallel fingers merged), and the sampler and the bias tree are schematics. The script reads this from the netlists that the run simulated and prints it in the caption, with the bench and the corner.
+
+| Plot | Run | Contents |
+|---|---|---|
+| settle_ss_hot.png | `signoff sim signoff/wrac.toml settle --corner ss_hot` | differential output of the full-scale step at gain 2 from the amplify edge at 300 ns to the read point 96 ns later, the 0.1% band around the value there, and the settling time (68.7 ns, where the bench prints 68.659 ns) |
+| loop_tt.png | `signoff sim signoff/wrac.toml model --corner tt`, its model_params deck | differential loop gain and phase in the amplify phase at gain 2, with the crossover (22.5 MHz) and the phase margin (92.8 deg), the same as the `loop` bench's figures for that case |
+| noise_density_hot.png | `signoff sim doc/plots/plots.toml noise_density --corner tt --at temp=85` | differential output noise density in the amplify phase at gain 2, set up as in the `noise` bench, whose amplify-phase term it reproduces (232 uV rms) |
+| output_cm_sweep.png | `signoff sim signoff/wrac.toml cmsweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` | output common mode minus 0.9 V at the ADC's sampling edge against the pixel reset level, at each gain and corner |
+
+The noise plot shows one term of the noise row only. The row also counts the sampled kT/C of the banks and the noise held when `p_rst` opens.
+
+![settling at ss_hot](settle_ss_hot.png)
+![loop gain at tt](loop_tt.png)
+![output noise density at 85 C](noise_density_hot.png)
+![output common mode over the reset-level sweep](output_cm_sweep.png)
