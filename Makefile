@@ -6,8 +6,10 @@ CROSSING_CORNERS := ss_cold ff_hot_lowsupply ss_cold_highsupply ff_passives_high
 CROSSING_BENCHES := gain loop cmloop startup
 FRAME_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 DEMO := build/demo
+PLOTS := build/plots
+SIM := $(SIGNOFF) sim --samples 0
 
-.PHONY: test demo crossings frame draw layout clean
+.PHONY: test demo crossings frame plots draw layout clean
 
 test: layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
@@ -39,6 +41,18 @@ frame: layout
 	@$(SIGNOFF) sim signoff/wrac.toml model --out build/frame --samples 0 -j 5 > build/frame/model.log 2>&1 \
 		|| { tail -20 build/frame/model.log; exit 1; }
 	@tclsh model/frame.tcl build/frame $(FRAME_CORNERS) | tee build/frame/frame.md
+
+# Datasheet plots from named runs, outside CI
+plots: layout
+	@mkdir -p $(PLOTS)
+	$(SIM) signoff/wrac.toml settle --corner ss_hot --out $(PLOTS)/settle_ss_hot -j 1
+	$(SIM) signoff/wrac.toml model --corner tt --out $(PLOTS)/model_tt -j 1
+	$(SIM) doc/plots/plots.toml noise_density --corner tt --at temp=85 --out $(PLOTS)/noise_tt_85 -j 1
+	$(SIM) signoff/wrac.toml cmsweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(PLOTS)/cmsweep -j 2
+	$(PYTHON) doc/plots/datasheet_plots.py settle $(PLOTS)/settle_ss_hot ss_hot doc/settle_ss_hot.png
+	$(PYTHON) doc/plots/datasheet_plots.py loop $(PLOTS)/model_tt tt doc/loop_tt.png
+	$(PYTHON) doc/plots/datasheet_plots.py noise $(PLOTS)/noise_tt_85 tt_temp_85.0 doc/noise_density_hot.png
+	$(PYTHON) doc/plots/datasheet_plots.py cmsweep $(PLOTS)/cmsweep doc/output_cm_sweep.png
 
 # Every drawn block, with its generated subcells, into build/layout
 draw:
