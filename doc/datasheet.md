@@ -4,7 +4,7 @@ WRAC takes one column's correlated double sample every 200 ns and hands a settle
 
     V(outp) - V(outn) = G (Vreset - Vsignal),   G = C / CF = 0.5, 1 or 2
 
-The amplifier is a two-stage pseudo-differential OTA with no tail source. Stage 1 cancels the input common mode by feedforward, and stage 2 supplies the common-mode feedback for stage 1, so the channel has no switched-capacitor CMFB. The channel contains no logic. The chip's timing generator drives the phase pins, and static pins select the gain and enable.
+The amplifier is a two-stage pseudo-differential OTA with no tail source. Stage 1 cancels the input common mode by feedforward, and stage 2 supplies the common-mode feedback for stage 1, so the channel has no switched-capacitor CMFB. The channel contains no logic, so it has no digital flow (no synthesis, no OpenROAD place and route, no static timing). The chip's timing generator drives the phase pins, and static pins select the gain and enable.
 
 ## Pins
 
