@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
+TCLSH ?= tclsh
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CORNERS := ss_cold ff_hot_lowsupply ss_cold_highsupply ff_passives_high ss_passives_low
@@ -10,6 +11,7 @@ DEMO := build/demo
 
 test: layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+	$(TCLSH) tests/test_measure.tcl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=$$?; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

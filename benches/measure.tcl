@@ -1,0 +1,456 @@
+namespace eval measure {}
+
+# DATA FILES
+
+proc measure::fail {message} {
+    return -code error -level 2 $message
+}
+
+proc measure::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs($value) < Inf}} bounded]} {
+        return 0
+    }
+    return $bounded
+}
+
+# A table is what ngspice's wrdata writes with wr_singlescale and wr_vecnames set: a line of vector
+# names, then one line a point. A complex vector takes two columns (real, imaginary) under its name.
+proc measure::read_table {path names} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 2} {
+        fail "$path: no data"
+    }
+
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne $names} {
+        fail "$path: columns are {$header}, expected {$names}"
+    }
+
+    set width [llength $names]
+    set columns [lrepeat $width {}]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            fail "$path: line $number has [llength $fields] values, expected $width"
+        }
+        for {set index 0} {$index < $width} {incr index} {
+            set value [lindex $fields $index]
+            if {![finite $value]} {
+                fail "$path: line $number: '$value' is not a finite number"
+            }
+            lset columns $index end+1 [expr {double($value)}]
+        }
+    }
+    return $columns
+}
+
+# WAVEFORMS
+
+proc measure::check_scale {times} {
+    set previous {}
+    foreach time $times {
+        if {$previous ne {} && $time <= $previous} {
+            fail "the scale does not rise at $time"
+        }
+        set previous $time
+    }
+}
+
+proc measure::value_at {times values time} {
+    if {[llength $times] < 2} {
+        fail "a record of [llength $times] points"
+    }
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        fail "$time lies outside the record ([lindex $times 0] to [lindex $times end])"
+    }
+    set index 1
+    while {[lindex $times $index] < $time} {
+        incr index
+    }
+    set t0 [lindex $times [expr {$index - 1}]]
+    set t1 [lindex $times $index]
+    set v0 [lindex $values [expr {$index - 1}]]
+    set v1 [lindex $values $index]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Time of the last crossing of level between start and stop, linear between points, or {} if none.
+# Also returns the index of the first point after the crossing.
+proc measure::last_crossing {times values level start stop} {
+    set found {}
+    set count [llength $times]
+    for {set index 1} {$index < $count} {incr index} {
+        set t0 [lindex $times [expr {$index - 1}]]
+        set t1 [lindex $times $index]
+        if {$t1 < $start} {
+            continue
+        }
+        if {$t0 > $stop} {
+            break
+        }
+        set d0 [expr {[lindex $values [expr {$index - 1}]] - $level}]
+        set d1 [expr {[lindex $values $index] - $level}]
+        if {($d0 < 0 && $d1 >= 0) || ($d0 > 0 && $d1 <= 0)} {
+            set time [expr {$t0 + ($t1 - $t0) * $d0 / ($d0 - $d1)}]
+            if {$time >= $start && $time <= $stop} {
+                set found [list $time $index]
+            }
+        }
+    }
+    return $found
+}
+
+# Trapezoidal mean between start and stop, with both ends interpolated.
+proc measure::average {times values start stop} {
+    if {$stop <= $start} {
+        fail "empty averaging window $start to $stop"
+    }
+    set previous_time $start
+    set previous_value [value_at $times $values $start]
+    set area 0.0
+    foreach time $times value $values {
+        if {$time <= $start} {
+            continue
+        }
+        if {$time >= $stop} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set last [value_at $times $values $stop]
+    set area [expr {$area + 0.5 * ($last + $previous_value) * ($stop - $previous_time)}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+# SETTLING
+# The band is 0.1% of the value at the final instant. The output must be inside the band at a
+# simulated point before that instant, or the record never shows it settled.
+proc measure::settle_ns {times values step final} {
+    check_scale $times
+    set final_value [value_at $times $values $final]
+    set band [expr {1e-3 * abs($final_value)}]
+    if {$band == 0} {
+        fail "the final value is zero, so the band is empty"
+    }
+
+    set error {}
+    foreach value $values {
+        lappend error [expr {abs($value - $final_value)}]
+    }
+    set crossing [last_crossing $times $error $band $step $final]
+    if {$crossing eq {}} {
+        fail "no crossing of the 0.1% band between $step and $final"
+    }
+    lassign $crossing time index
+    if {[lindex $times $index] >= $final} {
+        fail "the output never settles: it enters the band only in the last interval before $final"
+    }
+    return [expr {($time - $step) * 1e9}]
+}
+
+# GAIN
+# Slope and intercept of the line through two (input, output) points.
+proc measure::line {in_a out_a in_b out_b} {
+    if {$in_a == $in_b} {
+        fail "both points have the input $in_a"
+    }
+    set slope [expr {($out_b - $out_a) / ($in_b - $in_a)}]
+    return [list $slope [expr {$out_a - $slope * $in_a}]]
+}
+
+# LOOP GAIN
+# Middlebrook's double injection: tv and ti are the voltage and current injection ratios, and the
+# loop gain is T = (tv ti - 1) / (tv + ti + 2). Returns the phase margin, the DC gain and the
+# unity-gain frequency.
+proc measure::loop_margin {freqs tv_re tv_im ti_re ti_im} {
+    check_scale $freqs
+    set magnitude {}
+    set phase {}
+    set pi [expr {acos(-1)}]
+    foreach a $tv_re b $tv_im c $ti_re d $ti_im {
+        set num_re [expr {$a * $c - $b * $d - 1}]
+        set num_im [expr {$a * $d + $b * $c}]
+        set den_re [expr {$a + $c + 2}]
+        set den_im [expr {$b + $d}]
+        set den_sq [expr {$den_re * $den_re + $den_im * $den_im}]
+        if {$den_sq == 0} {
+            fail "tv + ti + 2 is zero"
+        }
+        set t_re [expr {($num_re * $den_re + $num_im * $den_im) / $den_sq}]
+        set t_im [expr {($num_im * $den_re - $num_re * $den_im) / $den_sq}]
+        lappend magnitude [expr {hypot($t_re, $t_im)}]
+
+        # PHASE UNWRAPPING
+        # Each point takes the branch nearest the previous one, from the low-frequency end.
+        set raw [expr {atan2($t_im, $t_re)}]
+        if {$phase eq {}} {
+            set unwrapped $raw
+        } else {
+            set unwrapped [expr {$raw - 2 * $pi * floor(($raw - $unwrapped) / (2 * $pi) + 0.5)}]
+        }
+        lappend phase [expr {$unwrapped * 180 / $pi}]
+    }
+
+    set unity {}
+    set count [llength $freqs]
+    for {set index 1} {$index < $count} {incr index} {
+        set m0 [lindex $magnitude [expr {$index - 1}]]
+        set m1 [lindex $magnitude $index]
+        if {$m0 > 1 && $m1 <= 1} {
+            set f0 [lindex $freqs [expr {$index - 1}]]
+            set f1 [lindex $freqs $index]
+            set unity [expr {$f0 + ($f1 - $f0) * ($m0 - 1) / ($m0 - $m1)}]
+            break
+        }
+    }
+    if {$unity eq {}} {
+        fail "the loop gain has no unity crossing"
+    }
+
+    # A lag is taken in (-360, 0] from the low-frequency phase, and a loop that is positive
+    # feedback at low frequency has no margin at all.
+    set margin [expr {180 + [value_at $freqs $phase $unity]}]
+    if {$margin > 180} {
+        set margin [expr {$margin - 360}]
+    }
+    if {abs([lindex $phase 0]) > 90} {
+        set margin -180.0
+    }
+    set dc_gain [expr {20 * log10([lindex $magnitude 0])}]
+    return [list $margin $dc_gain $unity]
+}
+
+# SUPPLY TONE
+# An error that is linear in the tone is A cos(phase) + B sin(phase) of the tone's phase at the
+# reading instant. Two readings at different phases fix A and B, and the amplitude is the error at
+# the worst phase.
+proc measure::tone_amplitude {phase_a error_a phase_b error_b} {
+    set det [expr {sin($phase_b - $phase_a)}]
+    if {abs($det) < 1e-6} {
+        fail "the two readings are in phase, so the tone's two components are not separable"
+    }
+    set amp_cos [expr {($error_a * sin($phase_b) - $error_b * sin($phase_a)) / $det}]
+    set amp_sin [expr {($error_b * cos($phase_a) - $error_a * cos($phase_b)) / $det}]
+    return [expr {hypot($amp_cos, $amp_sin)}]
+}
+
+# NOISE
+# Sampled kT/C of both banks, referred to the output through CF, with the two .noise integrals.
+# Returns the three parts and the total, in uV.
+proc measure::noise_sum {kt bank_c feedback_c held amplify} {
+    if {$kt <= 0 || $bank_c <= 0 || $feedback_c <= 0 || $held < 0 || $amplify < 0} {
+        fail "noise parts must be positive (kT $kt, C $bank_c, CF $feedback_c, $held V, $amplify V)"
+    }
+    set banks_sq [expr {$kt * 2 * $bank_c / ($feedback_c * $feedback_c)}]
+    set total [expr {sqrt($banks_sq + $held * $held + $amplify * $amplify)}]
+    return [list [expr {sqrt($banks_sq) * 1e6}] [expr {$held * 1e6}] [expr {$amplify * 1e6}] [expr {$total * 1e6}]]
+}
+
+# START-UP
+# Settled means the output CM within 5 mV and the supply current within 2% of their means over the
+# final window. A loop stuck in its zero-current state settles too, so a start-up that draws under
+# 0.5 mA reads 1e6 ns. Returns the start-up time in ns and the idle current in mA.
+proc measure::startup {times common current enable window_start window_stop} {
+    check_scale $times
+    set common_final [average $times $common $window_start $window_stop]
+    set current_final [average $times $current $window_start $window_stop]
+    set idle_ma [expr {$current_final * 1e3}]
+    if {$current_final < 0.5e-3} {
+        return [list 1e6 $idle_ma]
+    }
+
+    set common_off {}
+    set current_off {}
+    foreach voltage $common amperes $current {
+        lappend common_off [expr {abs($voltage - $common_final)}]
+        lappend current_off [expr {abs($amperes - $current_final) / $current_final}]
+    }
+    set end [lindex $times end]
+    set common_crossing [last_crossing $times $common_off 5e-3 $enable $end]
+    set current_crossing [last_crossing $times $current_off 0.02 $enable $end]
+    if {$common_crossing eq {}} {
+        fail "the output CM never crosses its 5 mV band after $enable"
+    }
+    if {$current_crossing eq {}} {
+        fail "the supply current never crosses its 2% band after $enable"
+    }
+    set settled [expr {max([lindex $common_crossing 0], [lindex $current_crossing 0])}]
+    return [list [expr {($settled - $enable) * 1e9}] $idle_ma]
+}
+
+# BENCHES
+# Each returns its figures as a list of name and value, in the order the deck printed them.
+namespace eval measure::bench {}
+
+proc measure::bench::settle {files} {
+    lassign [measure::read_table [single $files] {time vd psup}] times vd psup
+    return [list settle_ns [measure::settle_ns $times $vd 300e-9 396e-9] \
+        power_mw [expr {[measure::average $times $psup 200e-9 400e-9] * 1e3}]]
+}
+
+proc measure::bench::settle_fast {files} {
+    lassign [measure::read_table [single $files] {time vd}] times vd
+    return [list settle_ns [measure::settle_ns $times $vd 150e-9 197e-9]]
+}
+
+proc measure::bench::gain {files} {
+    lassign [measure::read_table [single $files] {cds_in out}] cds_in out
+    if {[llength $cds_in] != 2} {
+        measure::fail "[single $files]: [llength $cds_in] points, expected 2"
+    }
+    lassign $cds_in in_a in_b
+    lassign $out out_a out_b
+    lassign [measure::line $in_a $out_a $in_b $out_b] slope intercept
+    return [list gain_error_pct [expr {($slope / 2 - 1) * 100}] offset_mv [expr {$intercept * 1e3}]]
+}
+
+# Files come in pairs, reset phase then amplify phase, and the DC gain is the reset phase's.
+proc measure::bench::loop {files} {
+    if {[llength $files] == 0 || [llength $files] % 2} {
+        measure::fail "[llength $files] files, expected reset and amplify pairs"
+    }
+    set figures {}
+    foreach {reset amplify} $files {
+        lassign [measure::loop_margin {*}[measure::read_table $reset {frequency tv tv ti ti}]] margin dc_gain
+        lappend figures pm_deg $margin dc_gain_db $dc_gain
+        lassign [measure::loop_margin {*}[measure::read_table $amplify {frequency tv tv ti ti}]] margin
+        lappend figures pm_deg $margin
+    }
+    return $figures
+}
+
+proc measure::bench::cmloop {files} {
+    if {[llength $files] == 0} {
+        measure::fail "no files"
+    }
+    set figures {}
+    foreach path $files {
+        lassign [measure::loop_margin {*}[measure::read_table $path {frequency tv tv ti ti}]] margin - unity
+        lappend figures cm_pm_deg $margin cm_crossover_mhz [expr {$unity / 1e6}]
+    }
+    return $figures
+}
+
+# One row a reading, two readings a gain.
+proc measure::bench::psrr {files} {
+    set path [single $files]
+    lassign [measure::read_table $path {cycle phase drift tone}] cycles phases drifts tones
+    if {[llength $cycles] == 0 || [llength $cycles] % 2} {
+        measure::fail "$path: [llength $cycles] readings, expected pairs"
+    }
+    set figures {}
+    for {set first 0} {$first < [llength $cycles]} {incr first 2} {
+        lassign [lrange $phases $first $first+1] phase_a phase_b
+        lassign [lrange $drifts $first $first+1] error_a error_b
+        set tone [lindex $tones $first]
+        if {$tone <= 0} {
+            measure::fail "$path: tone amplitude $tone"
+        }
+        set worst [measure::tone_amplitude $phase_a $error_a $phase_b $error_b]
+        if {$worst == 0} {
+            measure::fail "$path: no error at the tone"
+        }
+        lappend figures err_a $error_a err_b $error_b psrr_db [expr {20 * log10($tone / $worst)}]
+    }
+    return $figures
+}
+
+proc measure::bench::noise {files} {
+    set path [single $files]
+    set columns [measure::read_table $path {kt bank_c feedback_c held_v amplify_v}]
+    if {[llength [lindex $columns 0]] != 1} {
+        measure::fail "$path: [llength [lindex $columns 0]] rows, expected 1"
+    }
+    lassign [measure::noise_sum {*}[concat {*}$columns]] banks held amplify total
+    return [list banks_uv $banks held_uv $held amplify_uv $amplify noise_uv $total]
+}
+
+# The first file is the start from en rising, the second the supply ramp. The reference keeps
+# sourcing while en is low, so the iref pin is read 5 ns before en rises, where it must stay near ground.
+proc measure::bench::startup {files} {
+    if {[llength $files] != 2} {
+        measure::fail "[llength $files] files, expected the enable and the ramp case"
+    }
+    set figures {}
+    foreach path $files case {enable ramp} {
+        lassign [measure::read_table $path {time vc isup iref}] times common current iref
+        lassign [measure::startup $times $common $current 50e-9 1.3e-6 1.5e-6] startup_ns idle_ma
+        lappend figures idle_ma $idle_ma
+        if {$case eq "enable"} {
+            lappend figures iref_off_v [measure::value_at $times $iref 45e-9]
+        }
+        lappend figures startup_ns $startup_ns
+    }
+    return $figures
+}
+
+proc measure::bench::single {files} {
+    if {[llength $files] != 1} {
+        measure::fail "[llength $files] files, expected 1"
+    }
+    return [lindex $files 0]
+}
+
+# DEFAULT FILES
+# What each deck writes into its run folder.
+set measure::default_files {
+    settle      settle_wave.txt
+    settle_fast settle_wave.txt
+    gain        gain_points.txt
+    loop        {loop_0_0.txt loop_0_1.txt loop_1_0.txt loop_1_1.txt loop_2_0.txt loop_2_1.txt}
+    cmloop      {cmloop_0_0_a.txt cmloop_0_0_b.txt cmloop_0_1_a.txt cmloop_0_1_b.txt
+                 cmloop_1_0_a.txt cmloop_1_0_b.txt cmloop_1_1_a.txt cmloop_1_1_b.txt
+                 cmloop_2_0_a.txt cmloop_2_0_b.txt cmloop_2_1_a.txt cmloop_2_1_b.txt}
+    psrr        psrr_drift.txt
+    noise       noise_parts.txt
+    startup     {startup_0.txt startup_1.txt}
+}
+
+# COMMAND LINE
+# Every figure is computed before any is printed, so a failed measurement prints none.
+proc measure::run {name files} {
+    if {![dict exists $measure::default_files $name]} {
+        fail "unknown measurement '$name'; known: [dict keys $measure::default_files]"
+    }
+    if {[llength $files] == 0} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            fail "no files given and SIGNOFF_DIR is not set"
+        }
+        foreach file [dict get $measure::default_files $name] {
+            lappend files [file join $::env(SIGNOFF_DIR) $file]
+        }
+    }
+    set lines {}
+    foreach {figure value} [bench::$name $files] {
+        if {![finite $value]} {
+            fail "$figure is not a finite number ($value)"
+        }
+        lappend lines [format "%s = %.10e" $figure $value]
+    }
+    return [join $lines \n]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] < 1} {
+        puts stderr "usage: tclsh benches/measure.tcl NAME \[FILE ...\]"
+        exit 2
+    }
+    set name [lindex $::argv 0]
+    if {[catch {measure::run $name [lrange $::argv 1 end]} result]} {
+        puts stderr "measure $name: $result"
+        exit 1
+    }
+    puts $result
+}

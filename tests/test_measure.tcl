@@ -1,0 +1,689 @@
+package require tcltest 2.5
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root benches measure.tcl]
+set cases [file join $root tests cases measure]
+source $script
+
+# SCRATCH FOLDER
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-tests-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+tcltest::configure -verbose {body error}
+tcltest::configure {*}$argv
+
+# FAILURE RECORD
+# Each failed test is noted, so that the listed misses can be told from new failures.
+set failed {}
+proc test {name args} {
+    set before $::tcltest::numTests(Failed)
+    uplevel 1 [list ::tcltest::test $name {*}$args]
+    if {$::tcltest::numTests(Failed) > $before} {
+        lappend ::failed $name
+    }
+}
+
+# HELPERS
+set pi [expr {acos(-1)}]
+
+proc write_table {name header rows} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts $channel " [join $header {  }]"
+    foreach row $rows {
+        set fields {}
+        foreach value $row {
+            lappend fields [format %.12e $value]
+        }
+        puts $channel " [join $fields {  }]"
+    }
+    close $channel
+    return $path
+}
+
+proc write_text {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Runs the command-line entry and returns its exit status, standard output and standard error.
+proc run_measure {args} {
+    set errors [file join $::scratch stderr.txt]
+    set channel [open |[list [info nameofexecutable] $::script {*}$args 2> $errors] r]
+    set output [read $channel]
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    set channel [open $errors r]
+    set error_text [read $channel]
+    close $channel
+    return [list $status [string trim $output] [string trim $error_text]]
+}
+
+proc figures {output} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            lappend values $name $value
+        }
+    }
+    return $values
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, expected $expected within $tolerance"
+}
+
+# A failed run must exit non-zero, say why and print no figure.
+proc refused {result pattern} {
+    lassign $result status output error_text
+    if {$status == 0} {
+        return "exit status 0"
+    }
+    if {[figures $output] ne {}} {
+        return "figures printed: $output"
+    }
+    if {![string match -nocase $pattern $error_text]} {
+        return "message '$error_text' does not match '$pattern'"
+    }
+    return refused
+}
+
+proc message_of {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# WAVEFORM GENERATORS
+proc first_order {start stop step initial swing tau {delay 0}} {
+    set times {}
+    set values {}
+    set count [expr {round(($stop - $start) / 0.1e-9)}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$start + $index * 0.1e-9}]
+        set elapsed [expr {$time - $step - $delay}]
+        lappend times $time
+        lappend values [expr {$elapsed <= 0 ? $initial : $initial + $swing * (1 - exp(-$elapsed / $tau))}]
+    }
+    return [list $times $values]
+}
+
+# Exact settling of that step, with the band taken from the value at the final instant.
+proc first_order_ns {initial swing tau window} {
+    set final_value [expr {$initial + $swing * (1 - exp(-$window / $tau))}]
+    set band [expr {1e-3 * abs($final_value)}]
+    return [expr {-$tau * log($band / abs($swing) + exp(-$window / $tau)) * 1e9}]
+}
+
+# Underdamped second-order step from 0 to 1 at the step instant.
+proc ringing_value {elapsed} {
+    set zeta 0.3
+    set omega [expr {2 * $::pi * 50e6}]
+    if {$elapsed <= 0} {
+        return 0.0
+    }
+    set damped [expr {$omega * sqrt(1 - $zeta * $zeta)}]
+    return [expr {1 - exp(-$zeta * $omega * $elapsed) * (cos($damped * $elapsed) + $zeta / sqrt(1 - $zeta * $zeta) * sin($damped * $elapsed))}]
+}
+
+# Last crossing of the 0.1% band of the analytic ringing step, by a backward scan and bisection.
+proc ringing_settle_ns {step final} {
+    set final_value [ringing_value [expr {$final - $step}]]
+    set band [expr {1e-3 * abs($final_value)}]
+    set high $final
+    set low [expr {$final - 1e-12}]
+    while {abs([ringing_value [expr {$low - $step}]] - $final_value) < $band} {
+        set high $low
+        set low [expr {$low - 1e-12}]
+    }
+    for {set round 0} {$round < 60} {incr round} {
+        set middle [expr {($low + $high) / 2}]
+        if {abs([ringing_value [expr {$middle - $step}]] - $final_value) < $band} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low - $step) * 1e9}]
+}
+
+# Loop gain of a DC gain over real poles (Hz), at frequency f, as {re im}.
+proc poles_gain {gain poles f} {
+    set re $gain
+    set im 0.0
+    foreach pole $poles {
+        set a 1.0
+        set b [expr {$f / $pole}]
+        set den [expr {$a * $a + $b * $b}]
+        set new_re [expr {($re * $a + $im * $b) / $den}]
+        set new_im [expr {($im * $a - $re * $b) / $den}]
+        set re $new_re
+        set im $new_im
+    }
+    return [list $re $im]
+}
+
+proc magnitude {pair} {
+    lassign $pair re im
+    expr {hypot($re, $im)}
+}
+
+# Injection ratios tv = ti = 2T + 1, for which the double-injection formula returns T exactly,
+# from 1 kHz to 10 GHz as in the benches.
+proc loop_columns {gain poles {per_decade 20}} {
+    set freqs {}
+    set tv_re {}
+    set tv_im {}
+    for {set index 0} {$index <= 7 * $per_decade} {incr index} {
+        set f [expr {1e3 * pow(10, double($index) / $per_decade)}]
+        lassign [poles_gain $gain $poles $f] re im
+        lappend freqs $f
+        lappend tv_re [expr {2 * $re + 1}]
+        lappend tv_im [expr {2 * $im}]
+    }
+    return [list $freqs $tv_re $tv_im $tv_re $tv_im]
+}
+
+proc loop_file {name gain poles} {
+    lassign [loop_columns $gain $poles] freqs tv_re tv_im
+    set rows {}
+    foreach f $freqs re $tv_re im $tv_im {
+        lappend rows [list $f $re $im $re $im]
+    }
+    return [write_table $name {frequency tv tv ti ti} $rows]
+}
+
+# Unity-gain frequency and margin of the analytic loop, by bisection on its magnitude.
+proc poles_margin {gain poles} {
+    set low 1e3
+    set high 1e10
+    for {set round 0} {$round < 200} {incr round} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[magnitude [poles_gain $gain $poles $middle]] > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set lag 0.0
+    foreach pole $poles {
+        set lag [expr {$lag + atan($low / $pole) * 180 / $::pi}]
+    }
+    return [list $low [expr {180 - $lag}]]
+}
+
+proc startup_rows {tau_common tau_current current_final} {
+    set rows {}
+    for {set index 0} {$index <= 7500} {incr index} {
+        set time [expr {$index * 0.2e-9}]
+        set elapsed [expr {$time - 50e-9}]
+        if {$elapsed <= 0} {
+            set common 0.0
+            set current 0.0
+        } else {
+            set common [expr {0.85 * (1 - exp(-$elapsed / $tau_common))}]
+            set current [expr {$current_final * (1 - exp(-$elapsed / $tau_current))}]
+        }
+        lappend rows [list $time $common $current [expr {1e-3 + 1e4 * $time}]]
+    }
+    return $rows
+}
+
+# SETTLING
+set tau 5e-9
+
+test settle-1.1 {first-order step settles to 0.1% in tau ln(1000)} -body {
+    lassign [first_order 0 400e-9 300e-9 0 1 $tau] times values
+    set settle_ns [measure::settle_ns $times $values 300e-9 396e-9]
+    list [near $settle_ns [first_order_ns 0 1 $tau 96e-9] 0.01] [near $settle_ns [expr {$tau * log(1000) * 1e9}] 0.01]
+} -result {ok ok}
+
+test settle-1.2 {a step that starts late adds its delay} -body {
+    lassign [first_order 0 400e-9 300e-9 0 1 $tau 12e-9] times values
+    near [measure::settle_ns $times $values 300e-9 396e-9] [expr {12 + [first_order_ns 0 1 $tau 84e-9]}] 0.01
+} -result ok
+
+test settle-1.3 {a falling step to a negative level takes the band from its magnitude} -body {
+    lassign [first_order 0 400e-9 300e-9 0.5 -1 $tau] times values
+    set settle_ns [measure::settle_ns $times $values 300e-9 396e-9]
+    list [near $settle_ns [first_order_ns 0.5 -1 $tau 96e-9] 0.01] [near $settle_ns [expr {$tau * log(2000) * 1e9}] 0.01]
+} -result {ok ok}
+
+test settle-1.4 {a ringing step settles at its last band crossing, not its first} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set time [expr {$index * 0.1e-9}]
+        lappend times $time
+        lappend values [ringing_value [expr {$time - 300e-9}]]
+    }
+    set expected [ringing_settle_ns 300e-9 396e-9]
+    set final_value [ringing_value 96e-9]
+    set first 0.0
+    while {abs([ringing_value [expr {$first * 1e-9}]] - $final_value) > 1e-3 * $final_value} {
+        set first [expr {$first + 0.01}]
+    }
+    if {$expected - $first < 20} {
+        return "test case rings too little: first crossing $first ns, last $expected ns"
+    }
+    near [measure::settle_ns $times $values 300e-9 396e-9] $expected 0.02
+} -result ok
+
+test settle-1.5 {an output that never settles fails} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set time [expr {$index * 0.1e-9}]
+        lappend times $time
+        lappend values [expr {1 + 0.1 * sin(2 * $::pi * 100e6 * $time)}]
+    }
+    message_of {measure::settle_ns $times $values 300e-9 396e-9}
+} -match glob -result {*never settles*}
+
+test settle-1.6 {an output already inside the band has no crossing and fails} -body {
+    lassign [first_order 0 400e-9 300e-9 1 0 $tau] times values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9}
+} -match glob -result {*no crossing*}
+
+test settle-1.7 {a final value of zero fails} -body {
+    lassign [first_order 0 400e-9 300e-9 0 0 $tau] times values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9}
+} -match glob -result {*band is empty*}
+
+test settle-1.8 {a record that ends before the final instant fails} -body {
+    lassign [first_order 0 390e-9 300e-9 0 1 $tau] times values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9}
+} -match glob -result {*outside the record*}
+
+test settle-1.9 {a scale that does not rise fails} -body {
+    message_of {measure::settle_ns {0 1e-9 1e-9 2e-9} {0 1 1 1} 0 2e-9}
+} -match glob -result {*does not rise*}
+
+# POWER
+test power-1.1 {mean of a ramp over a window that starts and ends between points} -body {
+    set times {0 0.7e-9 1.5e-9 2.2e-9 3.1e-9 4e-9}
+    set values {}
+    foreach time $times {
+        lappend values [expr {2e-3 + 5e5 * $time}]
+    }
+    near [measure::average $times $values 0.3e-9 3.5e-9] [expr {2e-3 + 5e5 * 1.9e-9}] 1e-15
+} -result ok
+
+test power-1.2 {a window past the record fails} -body {
+    message_of {measure::average {0 1e-9 2e-9} {1 1 1} 0.5e-9 3e-9}
+} -match glob -result {*outside the record*}
+
+# GAIN
+test gain-1.1 {slope and intercept of two points} -body {
+    lassign [measure::line 0.0884 [expr {1.98 * 0.0884 - 3e-3}] 0.468 [expr {1.98 * 0.468 - 3e-3}]] slope intercept
+    list [near $slope 1.98 1e-12] [near $intercept -3e-3 1e-12]
+} -result {ok ok}
+
+test gain-1.2 {swapped points give the same line} -body {
+    lassign [measure::line 0.468 [expr {1.98 * 0.468 - 3e-3}] 0.0884 [expr {1.98 * 0.0884 - 3e-3}]] slope intercept
+    list [near $slope 1.98 1e-12] [near $intercept -3e-3 1e-12]
+} -result {ok ok}
+
+test gain-1.3 {a negative slope and a positive intercept keep their signs} -body {
+    lassign [measure::line 0.1 [expr {-2 * 0.1 + 5e-3}] 0.4 [expr {-2 * 0.4 + 5e-3}]] slope intercept
+    list [near $slope -2 1e-12] [near $intercept 5e-3 1e-12]
+} -result {ok ok}
+
+test gain-1.4 {two points at one input fail} -body {
+    message_of {measure::line 0.2 0.4 0.2 0.5}
+} -match glob -result {*both points*}
+
+test gain-1.5 {bench figures are the error against gain 2 and the offset in mV, either order} -body {
+    set rows [list [list 0.0884 [expr {1.98 * 0.0884 - 3e-3}]] [list 0.468 [expr {1.98 * 0.468 - 3e-3}]]]
+    set forward [figures [lindex [run_measure gain [write_table gain_a.txt {cds_in out} $rows]] 1]]
+    set backward [figures [lindex [run_measure gain [write_table gain_b.txt {cds_in out} [lreverse $rows]]] 1]]
+    set result {}
+    foreach values [list $forward $backward] {
+        lappend result [dict keys $values] [near [dict get $values gain_error_pct] -1 1e-9] \
+            [near [dict get $values offset_mv] -3 1e-9]
+    }
+    set result
+} -result {{gain_error_pct offset_mv} ok ok {gain_error_pct offset_mv} ok ok}
+
+test gain-1.6 {three points fail} -body {
+    refused [run_measure gain [write_table gain_three.txt {cds_in out} {{0.1 0.2} {0.2 0.4} {0.3 0.6}}]] {*expected 2*}
+} -result refused
+
+# LOOP GAIN
+test loop-1.1 {two-pole loop: margin, DC gain and crossover} -body {
+    set poles {1e4 20e6}
+    lassign [poles_margin 1000 $poles] unity expected
+    lassign [measure::loop_margin {*}[loop_columns 1000 $poles]] margin dc_gain found
+    list [near $margin $expected 0.5] [near $dc_gain [expr {20 * log10([magnitude [poles_gain 1000 $poles 1e3]])}] 1e-9] \
+        [near [expr {$found / $unity}] 1 0.01]
+} -result {ok ok ok}
+
+test loop-1.2 {a loop whose raw phase wraps past -180 keeps its unwrapped lag} -body {
+    set poles {1e4 3e6 3e6}
+    lassign [poles_margin 1000 $poles] unity expected
+    lassign [poles_gain 1000 $poles $unity] re im
+    if {$expected >= 0 || atan2($im, $re) <= 0} {
+        return "test case does not wrap: margin $expected"
+    }
+    near [lindex [measure::loop_margin {*}[loop_columns 1000 $poles]] 0] $expected 0.5
+} -result ok
+
+# Six poles turn the phase so fast that this case needs 100 points a decade for 0.5 degree.
+test loop-1.3 {a lag beyond a full turn is kept, not folded back} -body {
+    set poles {1e4 1e6 1e6 1e6 1e6 1e6}
+    lassign [poles_margin 1e5 $poles] unity expected
+    if {$expected > -180} {
+        return "test case lags too little: margin $expected"
+    }
+    near [lindex [measure::loop_margin {*}[loop_columns 1e5 $poles 100]] 0] $expected 0.5
+} -result ok
+
+test loop-1.4 {a loop with positive feedback at low frequency has no margin} -body {
+    lindex [measure::loop_margin {*}[loop_columns -1000 {1e4 20e6}]] 0
+} -result -180.0
+
+test loop-1.5 {a loop gain below one everywhere fails} -body {
+    message_of {measure::loop_margin {*}[loop_columns 0.5 {1e4 20e6}]}
+} -match glob -result {*no unity crossing*}
+
+test loop-1.6 {a loop gain above one everywhere fails} -body {
+    message_of {measure::loop_margin {*}[loop_columns 1e9 {1e4}]}
+} -match glob -result {*no unity crossing*}
+
+test loop-1.7 {loop bench: reset and amplify pairs, DC gain from the reset phase} -body {
+    set reset [loop_file loop_reset.txt 1000 {1e4 20e6}]
+    set amplify [loop_file loop_amplify.txt 300 {1e4 40e6}]
+    lassign [run_measure loop $reset $amplify $amplify $reset] status output
+    set values [figures $output]
+    set names {}
+    foreach {name value} $values {
+        lappend names $name
+    }
+    lassign [poles_margin 1000 {1e4 20e6}] - reset_margin
+    lassign [poles_margin 300 {1e4 40e6}] - amplify_margin
+    list $status $names [near [lindex $values 1] $reset_margin 0.5] [near [lindex $values 5] $amplify_margin 0.5] \
+        [near [lindex $values 7] $amplify_margin 0.5] [near [lindex $values 9] [expr {20 * log10([magnitude [poles_gain 300 {1e4 40e6} 1e3]])}] 1e-6]
+} -result {0 {pm_deg dc_gain_db pm_deg pm_deg dc_gain_db pm_deg} ok ok ok ok}
+
+test loop-1.8 {an odd number of loop files fails} -body {
+    refused [run_measure loop [loop_file loop_odd.txt 1000 {1e4 20e6}]] {*pairs*}
+} -result refused
+
+test cmloop-1.1 {CM loop bench: margin and crossover in MHz for each file} -body {
+    lassign [poles_margin 1000 {1e3 5e6}] unity expected
+    lassign [run_measure cmloop [loop_file cm_a.txt 1000 {1e3 5e6}] [loop_file cm_b.txt -1000 {1e3 5e6}]] status output
+    set values [figures $output]
+    list $status [dict keys $values] [near [lindex $values 1] $expected 0.5] \
+        [near [expr {[lindex $values 3] * 1e6 / $unity}] 1 0.01] [lindex $values 5]
+} -result {0 {cm_pm_deg cm_crossover_mhz} ok ok -1.8000000000e+02}
+
+# SUPPLY TONE
+proc tone_error {amp_cos amp_sin phase} {
+    expr {$amp_cos * cos($phase) + $amp_sin * sin($phase)}
+}
+
+test psrr-1.1 {first reading the larger: amplitude of the worst tone phase} -body {
+    set phase_a [expr {2 * 2 * $::pi * 0.2}]
+    set phase_b [expr {3 * 2 * $::pi * 0.2}]
+    set error_a [tone_error -4e-5 3e-5 $phase_a]
+    set error_b [tone_error -4e-5 3e-5 $phase_b]
+    if {abs($error_a) <= abs($error_b)} {
+        return "test case: reading b is the larger"
+    }
+    near [measure::tone_amplitude $phase_a $error_a $phase_b $error_b] 5e-5 1e-15
+} -result ok
+
+test psrr-1.2 {second reading the larger: amplitude of the worst tone phase} -body {
+    set phase_a [expr {2 * 2 * $::pi * 0.2}]
+    set phase_b [expr {3 * 2 * $::pi * 0.2}]
+    set error_a [tone_error 3e-5 4e-5 $phase_a]
+    set error_b [tone_error 3e-5 4e-5 $phase_b]
+    if {abs($error_b) <= abs($error_a)} {
+        return "test case: reading a is the larger"
+    }
+    near [measure::tone_amplitude $phase_a $error_a $phase_b $error_b] 5e-5 1e-15
+} -result ok
+
+test psrr-1.3 {readings in phase fail} -body {
+    message_of {measure::tone_amplitude 1.0 1e-5 [expr {1.0 + 2 * $::pi}] 2e-5}
+} -match glob -result {*in phase*}
+
+test psrr-1.4 {psrr bench: each pair of readings gives one gain's rejection} -body {
+    set rows {}
+    set amplitudes {{3e-5 4e-5} {-1.2e-4 -0.5e-4} {2e-6 -1.5e-6}}
+    foreach cycle {2 3 4 5 6 7} {
+        set phase [expr {$cycle * 2 * $::pi * 0.2}]
+        lassign [lindex $amplitudes [expr {($cycle - 2) / 2}]] amp_cos amp_sin
+        lappend rows [list $cycle $phase [tone_error $amp_cos $amp_sin $phase] 0.05]
+    }
+    lassign [run_measure psrr [write_table psrr.txt {cycle phase drift tone} $rows]] status output
+    set values [figures $output]
+    list $status [lrange $values 0 5] [near [lindex $values 5] 60 1e-6] [near [lindex $values 11] [expr {20 * log10(0.05 / 1.3e-4)}] 1e-6] \
+        [near [lindex $values 17] [expr {20 * log10(0.05 / 2.5e-6)}] 1e-6] [near [lindex $values 1] [lindex $rows 0 2] 1e-15]
+} -match glob -result {0 {err_a * err_b * psrr_db *} ok ok ok ok}
+
+test psrr-1.5 {an odd number of readings fails} -body {
+    refused [run_measure psrr [write_table psrr_odd.txt {cycle phase drift tone} {{2 1 1e-5 0.05} {3 2 1e-5 0.05} {4 3 1e-5 0.05}}]] {*pairs*}
+} -result refused
+
+# NOISE
+test noise-1.1 {sum of known parts} -body {
+    lassign [measure::noise_sum 3.6e-21 2e-12 1e-12 180e-6 360e-6] banks held amplify total
+    list [near $banks 120 1e-9] [near $held 180 1e-9] [near $amplify 360 1e-9] [near $total 420 1e-9]
+} -result {ok ok ok ok}
+
+test noise-1.2 {noise bench prints the three parts and the total} -body {
+    lassign [run_measure noise [write_table noise.txt {kt bank_c feedback_c held_v amplify_v} {{3.6e-21 2e-12 1e-12 180e-6 360e-6}}]] status output
+    set values [figures $output]
+    list $status [dict keys $values] [near [dict get $values noise_uv] 420 1e-6]
+} -result {0 {banks_uv held_uv amplify_uv noise_uv} ok}
+
+test noise-1.3 {a negative part fails} -body {
+    message_of {measure::noise_sum 3.6e-21 2e-12 1e-12 -180e-6 360e-6}
+} -match glob -result {*positive*}
+
+test noise-1.4 {two rows fail} -body {
+    refused [run_measure noise [write_table noise_two.txt {kt bank_c feedback_c held_v amplify_v} {{1 1 1 1 1} {1 1 1 1 1}}]] {*expected 1*}
+} -result refused
+
+# START-UP
+proc startup_columns {tau_common tau_current current_final} {
+    set columns {{} {} {}}
+    foreach row [startup_rows $tau_common $tau_current $current_final] {
+        lassign $row time common current
+        lset columns 0 end+1 $time
+        lset columns 1 end+1 $common
+        lset columns 2 end+1 $current
+    }
+    return $columns
+}
+
+test startup-1.1 {output CM later than the supply current} -body {
+    lassign [startup_columns 20e-9 15e-9 2.3e-3] times common current
+    lassign [measure::startup $times $common $current 50e-9 1.3e-6 1.5e-6] startup_ns idle_ma
+    list [near $startup_ns [expr {20 * log(0.85 / 5e-3)}] 0.02] [near $idle_ma 2.3 1e-6]
+} -result {ok ok}
+
+test startup-1.2 {supply current later than the output CM} -body {
+    lassign [startup_columns 20e-9 40e-9 2.3e-3] times common current
+    lassign [measure::startup $times $common $current 50e-9 1.3e-6 1.5e-6] startup_ns
+    near $startup_ns [expr {40 * log(50)}] 0.02
+} -result ok
+
+test startup-1.3 {a start-up that stays under 0.5 mA never counts} -body {
+    lassign [startup_columns 20e-9 15e-9 0.3e-3] times common current
+    lassign [measure::startup $times $common $current 50e-9 1.3e-6 1.5e-6] startup_ns idle_ma
+    list $startup_ns [near $idle_ma 0.3 1e-6]
+} -result {1e6 ok}
+
+test startup-1.4 {start-up bench: both cases, iref pin read in power-down for the first} -body {
+    set enable [write_table startup_a.txt {time vc isup iref} [startup_rows 20e-9 15e-9 2.3e-3]]
+    set ramp [write_table startup_b.txt {time vc isup iref} [startup_rows 20e-9 40e-9 2.3e-3]]
+    lassign [run_measure startup $enable $ramp] status output
+    set values [figures $output]
+    set names {}
+    foreach {name value} $values {
+        lappend names $name
+    }
+    list $status $names [near [lindex $values 3] 1.45e-3 1e-12] [near [lindex $values 5] [expr {20 * log(170)}] 0.02] \
+        [near [lindex $values 9] [expr {40 * log(50)}] 0.02]
+} -result {0 {idle_ma iref_off_v startup_ns idle_ma startup_ns} ok ok ok}
+
+test startup-1.5 {one file fails} -body {
+    refused [run_measure startup [write_table startup_one.txt {time vc isup iref} [startup_rows 20e-9 15e-9 2.3e-3]]] {*expected the enable and the ramp*}
+} -result refused
+
+# COMMAND LINE
+test cli-1.1 {settle bench prints settling and power} -body {
+    lassign [first_order 0 400e-9 300e-9 0 1 $tau] times values
+    set rows {}
+    foreach time $times value $values {
+        lappend rows [list $time $value 4.2e-3]
+    }
+    lassign [run_measure settle [write_table settle.txt {time vd psup} $rows]] status output
+    set values [figures $output]
+    list $status [dict keys $values] [near [dict get $values settle_ns] [first_order_ns 0 1 $tau 96e-9] 0.01] \
+        [near [dict get $values power_mw] 4.2 1e-9]
+} -result {0 {settle_ns power_mw} ok ok}
+
+test cli-1.2 {settle_fast bench uses its own window} -body {
+    lassign [first_order 0 200e-9 150e-9 0 1 $tau] times values
+    set rows {}
+    foreach time $times value $values {
+        lappend rows [list $time $value]
+    }
+    lassign [run_measure settle_fast [write_table settle_fast.txt {time vd} $rows]] status output
+    list $status [near [dict get [figures $output] settle_ns] [first_order_ns 0 1 $tau 47e-9] 0.01]
+} -result {0 ok}
+
+test cli-1.3 {default files come from SIGNOFF_DIR} -body {
+    set folder [file join $::scratch run]
+    file mkdir $folder
+    file copy -force [write_table gain_run.txt {cds_in out} {{0.25 0.5} {0.75 1.5}}] [file join $folder gain_points.txt]
+    set ::env(SIGNOFF_DIR) $folder
+    set result [run_measure gain]
+    unset ::env(SIGNOFF_DIR)
+    lrange $result 0 1
+} -result {0 {gain_error_pct = 0.0000000000e+00
+offset_mv = 0.0000000000e+00}}
+
+test cli-1.4 {no files and no SIGNOFF_DIR fails} -body {
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        unset ::env(SIGNOFF_DIR)
+    }
+    refused [run_measure gain] {*SIGNOFF_DIR*}
+} -result refused
+
+test cli-1.5 {an unknown measurement fails} -body {
+    refused [run_measure slew [write_table any.txt {time vd} {{0 0} {1 1}}]] {*unknown measurement*}
+} -result refused
+
+test cli-1.6 {a failure in a later case prints none of the earlier figures} -body {
+    set good [loop_file loop_good.txt 1000 {1e4 20e6}]
+    set flat [loop_file loop_flat.txt 0.5 {1e4 20e6}]
+    refused [run_measure loop $good $good $good $flat] {*no unity crossing*}
+} -result refused
+
+# MISSING AND GARBLED FILES
+set headers {
+    settle      {time vd psup}
+    settle_fast {time vd}
+    gain        {cds_in out}
+    loop        {frequency tv tv ti ti}
+    cmloop      {frequency tv tv ti ti}
+    psrr        {cycle phase drift tone}
+    noise       {kt bank_c feedback_c held_v amplify_v}
+    startup     {time vc isup iref}
+}
+
+# The loop bench takes pairs and start-up takes two cases, so each gets the bad file twice.
+proc bad_run {name path} {
+    if {$name in {loop startup}} {
+        return [run_measure $name $path $path]
+    }
+    return [run_measure $name $path]
+}
+
+foreach {name header} $headers {
+    test missing-$name "$name: a missing file fails" -body {
+        refused [bad_run $name [file join $::scratch no_such_file.txt]] {*no such file*}
+    } -result refused
+
+    test empty-$name "$name: an empty file fails" -body {
+        refused [bad_run $name [file join $::cases empty.txt]] {*no data*}
+    } -result refused
+
+    test garbled-$name "$name: a word in place of a number fails" -body {
+        set row [lrepeat [llength $header] 1.0]
+        lset row end 0.5x
+        set path [write_text garbled_$name.txt " [join $header {  }]\n [join [lrepeat [llength $header] 0.0] {  }]\n [join $row {  }]\n"]
+        refused [bad_run $name $path] {*not a finite number*}
+    } -result refused
+
+    test nan-$name "$name: a NaN fails" -body {
+        set row [lrepeat [llength $header] 1.0]
+        lset row 1 nan
+        set path [write_text nan_$name.txt " [join $header {  }]\n [join $row {  }]\n [join $row {  }]\n"]
+        refused [bad_run $name $path] {*not a finite number*}
+    } -result refused
+
+    test header-$name "$name: other columns fail" -body {
+        set path [write_text header_$name.txt " [join [lreverse $header] {  }]\n [join [lrepeat [llength $header] 1.0] {  }]\n"]
+        if {[lreverse $header] eq $header} {
+            return "test case: header reads the same reversed"
+        }
+        refused [bad_run $name $path] {*columns are*}
+    } -result refused
+}
+
+test garbled-short-row {a row cut short fails} -body {
+    refused [run_measure loop [file join $cases loop_short_row.txt] [file join $cases loop_short_row.txt]] {*line 3 has 4 values*}
+} -result refused
+
+test garbled-truncated {a file cut inside a number fails} -body {
+    refused [run_measure settle_fast [file join $cases settle_truncated.txt]] {*not a finite number*}
+} -result refused
+
+test garbled-log {an ngspice log in place of a table fails} -body {
+    refused [run_measure noise [file join $cases ngspice_log.txt]] {*columns are*}
+} -result refused
+
+# RESULT
+tcltest::cleanupTests
+file delete -force $scratch
+
+set listed {}
+set channel [open [file join $root tests misses.txt] r]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\s*([^#\s]\S*)\s+(.+)$} $line -> name reason]} {
+        dict set listed $name $reason
+    }
+}
+close $channel
+
+set status 0
+foreach name $failed {
+    if {[dict exists $listed $name]} {
+        puts "listed miss: $name ([dict get $listed $name])"
+    } else {
+        puts "unexpected failure: $name"
+        set status 1
+    }
+}
+foreach name [dict keys $listed] {
+    if {$name ni $failed} {
+        puts "listed miss $name no longer fails; remove it from tests/misses.txt"
+        set status 1
+    }
+}
+exit $status
