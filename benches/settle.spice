@@ -21,19 +21,13 @@ tran 0.1n 400n
 * The model bench replays these pins into the real-number model.
 wrdata settle_pins.txt v(col) v(xtb.vcm) v(vdd) v(en) v(gsel0) v(gsel1) v(xtb.p_rst) v(xtb.p_shr_e) v(xtb.p_shr) v(xtb.p_shs_e) v(xtb.p_shs) v(xtb.p_top) v(xtb.p_amp) v(outp) v(outn)
 
-* SETTLING
+* SETTLING AND POWER
+* benches/measure.tcl takes the step at 300 ns, the final value at 396 ns and the mean supply power
+* over 200 to 400 ns.
 let vd = v(outp) - v(outn)
-meas tran vfinal find vd at=396n
-let tol = 1e-3 * abs(vfinal)
-let verr = abs(vd - vfinal)
-meas tran tsettled when verr=$&tol cross=last from=300n to=396n
-let settle_ns = (tsettled - 300n) * 1e9
-print settle_ns
-
-* POWER
 let psup = -v(vdd) * i(vsup)
-meas tran pavg avg psup from=200n to=400n
-let power_mw = pavg * 1e3
-print power_mw
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt vd psup
 .endc
 .end

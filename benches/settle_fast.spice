@@ -18,13 +18,11 @@ xtb vdd vpix en gsel0 gsel1 rlevel slevel col outp outn channel_tb fast=1
 tran 0.1n 200n
 
 * SETTLING
+* benches/measure.tcl takes the step at 150 ns and the final value at 197 ns.
 let vd = v(outp) - v(outn)
-meas tran vfinal find vd at=197n
-let tol = 1e-3 * abs(vfinal)
-let verr = abs(vd - vfinal)
-meas tran tsettled when verr=$&tol cross=last from=150n to=197n
-let settle_ns = (tsettled - 150n) * 1e9
-print settle_ns
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt vd
 
 .endc
 .end
