@@ -25,13 +25,20 @@ meas tran reset_high find v(col) at=439.5n
 meas tran signal_high find v(col) at=479.5n
 meas tran out_high find vd at=596n
 
-* SLOPE AND INTERCEPT
-let in_low = reset_low - signal_low
-let in_high = reset_high - signal_high
-let slope = (out_high - out_low) / (in_high - in_low)
-let gain_error_pct = (slope / 2 - 1) * 100
-let offset_mv = (out_low - slope * in_low) * 1e3
-print gain_error_pct
-print offset_mv
+* POINTS FOR THE SLOPE AND INTERCEPT
+* benches/measure.tcl fits the line through the two points. A table needs a plot whose scale has
+* its length, hence the new plot.
+set tran_plot = $curplot
+setplot new
+let cds_in = vector(2)
+let out = vector(2)
+let cds_in[0] = {$tran_plot}.reset_low - {$tran_plot}.signal_low
+let cds_in[1] = {$tran_plot}.reset_high - {$tran_plot}.signal_high
+let out[0] = {$tran_plot}.out_low
+let out[1] = {$tran_plot}.out_high
+setscale cds_in
+set wr_singlescale
+set wr_vecnames
+wrdata gain_points.txt out
 .endc
 .end
