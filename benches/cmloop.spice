@@ -15,6 +15,9 @@ vinjb x1_b x1 dc 0 ac 0
 iinjb 0 x1_b dc 0 ac 0
 
 .control
+* benches/measure.tcl forms each loop gain from tv and ti and reads its margin and crossover.
+set wr_singlescale
+set wr_vecnames
 compose code0 values 1 1 0
 compose code1 values 1 0 0
 foreach gain_case 0 1 2
@@ -57,25 +60,8 @@ foreach gain_case 0 1 2
       let tv = -{$voltage_run}.v({$return}) / {$voltage_run}.v({$forward})
       let iy = -i(vinj{$probe})
       let ti = -iy / (1 + iy)
-      let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+      wrdata cmloop_{$gain_case}_{$phase_case}_{$probe}.txt tv ti
       alter @iinj{$probe}[acmag] = 0
-
-      let loop_mag = mag(loop_gain)
-      let loop_phase = cph(loop_gain) * 180 / pi
-      meas ac unity_hz when loop_mag=1 fall=1
-      meas ac unity_phase find loop_phase at=$&unity_hz
-      let cm_pm_deg = 180 + unity_phase
-
-* Phase lag is taken in (-360, 0] from the low-frequency phase, and a loop that is positive
-* feedback at low frequency has no margin at all.
-      if cm_pm_deg > 180
-        let cm_pm_deg = cm_pm_deg - 360
-      end
-      if abs(loop_phase[0]) > 90
-        let cm_pm_deg = -180
-      end
-      let cm_crossover_mhz = unity_hz / 1e6
-      print cm_pm_deg cm_crossover_mhz
     end
   end
 end

@@ -13,6 +13,9 @@ iinjp 0 o1p_b dc 0 ac 0
 iinjn 0 o1n_b dc 0 ac 0 180
 
 .control
+* benches/measure.tcl forms the loop gain from tv and ti and reads its margin, case by case.
+set wr_singlescale
+set wr_vecnames
 compose code0 values 1 1 0
 compose code1 values 1 0 0
 foreach gain_case 0 1 2
@@ -51,27 +54,7 @@ foreach gain_case 0 1 2
     let tv = -({$voltage_run}.v(o1p) - {$voltage_run}.v(o1n)) / ({$voltage_run}.v(o1p_b) - {$voltage_run}.v(o1n_b))
     let iy = i(vinjn) - i(vinjp)
     let ti = -iy / (1 + iy)
-    let loop_gain = (tv * ti - 1) / (tv + ti + 2)
-
-    let loop_mag = mag(loop_gain)
-    let loop_phase = cph(loop_gain) * 180 / pi
-    meas ac unity_hz when loop_mag=1 fall=1
-    meas ac unity_phase find loop_phase at=$&unity_hz
-    let pm_deg = 180 + unity_phase
-
-* Phase lag is taken in (-360, 0] from the low-frequency phase, and a loop that is positive
-* feedback at low frequency has no margin at all.
-    if pm_deg > 180
-      let pm_deg = pm_deg - 360
-    end
-    if abs(loop_phase[0]) > 90
-      let pm_deg = -180
-    end
-    print pm_deg
-    if $phase_case = 0
-      let dc_gain_db = db(loop_mag[0])
-      print dc_gain_db
-    end
+    wrdata loop_{$gain_case}_{$phase_case}.txt tv ti
   end
 end
 .endc
