@@ -52,24 +52,19 @@ while k < 6
   let k = k + 1
 end
 
-* AMPLITUDE OF THE ERROR AT EACH GAIN
-* The error is linear in the tone, so at a fixed instant of the cycle it is A cos(phase) + B sin(phase)
-* of the tone's phase. Two cycles 72 degrees apart fix A and B, and the amplitude is the error at the
-* worst phase of the tone, not only at the phases that the record happens to meet.
-let gain_set = 0
-while gain_set < 3
-  let first = 2 * gain_set
-  let phase_a = read_cycles[first] * 2 * pi * 0.2
-  let phase_b = phase_a + 2 * pi * 0.2
-  let err_a = drift[first]
-  let err_b = drift[first + 1]
-  let det = sin(phase_b - phase_a)
-  let amp_cos = (err_a * sin(phase_b) - err_b * sin(phase_a)) / det
-  let amp_sin = (err_b * cos(phase_a) - err_a * cos(phase_b)) / det
-  let worst = sqrt(amp_cos^2 + amp_sin^2)
-  let psrr_db = 20 * log10(tone_volts / worst)
-  print err_a err_b psrr_db
-  let gain_set = gain_set + 1
-end
+* READINGS
+* A cycle lasts a fifth of the tone's period, so each reading falls 72 degrees later in the tone.
+* benches/measure.tcl takes the readings in pairs, one pair a gain, and solves each pair for the
+* error at the tone's worst phase.
+set tone_plot = $curplot
+setplot new
+let cycle = const.read_cycles
+let phase = cycle * 2 * pi * 0.2
+let drift = {$tone_plot}.drift
+let tone = const.tone_volts + 0 * cycle
+setscale cycle
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_drift.txt phase drift tone
 .endc
 .end
