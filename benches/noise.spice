@@ -44,19 +44,21 @@ alterparam amp=1
 alterparam vshift=$shift_volts
 reset
 noise v(outp, outn) vnoise_in dec 20 1k 10g
-let amplify_v = onoise_total
-let held_v = $held_value
-let kt = $kt_value
+set amplify_plot = $curplot
 
-* SAMPLED KT/C OF THE BANKS
-* Nominal units: C = 2 pF per bank at gain 2 and CF = 1 pF.
-let banks_v2 = kt * 2 * 2p / 1p^2
-let banks_uv = sqrt(banks_v2) * 1e6
-let held_uv = held_v * 1e6
-let amplify_uv = amplify_v * 1e6
-print banks_uv held_uv amplify_uv
-let noise_uv = sqrt(banks_v2 + held_v^2 + amplify_v^2) * 1e6
+* PARTS OF THE SUM
+* benches/measure.tcl adds the sampled kT/C of the banks, with nominal units (C = 2 pF per bank at
+* gain 2, CF = 1 pF), to the two .noise integrals.
+setplot new
+compose kt values $kt_value
+let bank_c = 2p + 0 * kt
+let feedback_c = 1p + 0 * kt
+let held_v = $held_value + 0 * kt
+let amplify_v = {$amplify_plot}.onoise_total
+setscale kt
+set wr_singlescale
+set wr_vecnames
+wrdata noise_parts.txt bank_c feedback_c held_v amplify_v
 echo "noise_uv is an estimate from .noise in the reset and amplify phases plus sampled kT/C"
-print noise_uv
 .endc
 .end
