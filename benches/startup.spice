@@ -35,40 +35,19 @@ xdut vdd 0 col vcm iref en gsel0 gsel1 p_rst p_shr_e p_shr p_shs_e p_shs p_top p
 xadc vdd 0 outp outn rst_drive 0 rst_drive adc_load
 
 .control
+* benches/measure.tcl reads the start-up time, the idle current and the iref pin in power-down.
+set wr_singlescale
+set wr_vecnames
 foreach case 0 1
   if $case = 1
     alterparam ramp=1
     reset
   end
   tran 0.2n 1.5u uic
-  let isup = -i(vsup)
   let vc = (v(outp) + v(outn)) / 2
-  meas tran isup_final avg isup from=1.3u to=1.5u
-  meas tran vc_final avg vc from=1.3u to=1.5u
-
-* Settled means output CM within 5 mV and supply current within 2% of their final values.
-  let vc_off = abs(vc - vc_final)
-  let i_off = abs(isup - isup_final) / isup_final
-  meas tran t_vc when vc_off=5m cross=last from=50n
-  meas tran t_i when i_off=0.02 cross=last from=50n
-  let t_settled = t_vc
-  if t_i > t_vc
-    let t_settled = t_i
-  end
-  let startup_ns = (t_settled - 50n) * 1e9
-
-* A loop stuck in its zero-current state settles too, so a start-up that draws under 0.5 mA never counts.
-  if isup_final < 0.5m
-    let startup_ns = 1e6
-  end
-  let idle_ma = isup_final * 1e3
-  print idle_ma
-
-* The reference keeps sourcing while en is low, and the pin must stay near ground.
-  if $case = 0
-    meas tran iref_off_v find v(iref) at=45n
-  end
-  print startup_ns
+  let isup = -i(vsup)
+  let iref = v(iref)
+  wrdata startup_{$case}.txt vc isup iref
 end
 .endc
 .end
