@@ -290,6 +290,46 @@ proc measure::startup {times common current enable window_start window_stop} {
     return [list [expr {($settled - $enable) * 1e9}] $idle_ma]
 }
 
+# CDS ERRORS
+# Full scale is 1 V differential at the output, so an error in volts is 100 times that in %FS.
+proc measure::fullscale_error_pct {out gain cds_in} {
+    return [expr {abs($out - $gain * $cds_in) * 100}]
+}
+
+# Gain error of a small step read against the dark cycle before it, so the offset cancels.
+proc measure::small_error_pct {small_out dark_out gain small_in dark_in} {
+    set step [expr {$small_in - $dark_in}]
+    if {$step == 0 || $gain == 0} {
+        fail "no small step to read (step $step V, gain $gain)"
+    }
+    return [expr {(($small_out - $dark_out) / ($gain * $step) - 1) * 100}]
+}
+
+# Largest simulated point between start and stop.
+proc measure::peak {times values start stop} {
+    set found {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop && ($found eq {} || $value > $found)} {
+            set found $value
+        }
+    }
+    if {$found eq {}} {
+        fail "no point between $start and $stop"
+    }
+    return $found
+}
+
+# AC GAIN
+# Gain in dB from the complex output and input of one AC point.
+proc measure::gain_db {out_re out_im in_re in_im} {
+    set input [expr {hypot($in_re, $in_im)}]
+    set output [expr {hypot($out_re, $out_im)}]
+    if {$input == 0 || $output == 0} {
+        fail "no signal (input $input, output $output)"
+    }
+    return [expr {20 * log10($output / $input)}]
+}
+
 # BENCHES
 # Each returns its figures as a list of name and value, in the order the deck printed them.
 namespace eval measure::bench {}
@@ -396,6 +436,90 @@ proc measure::bench::startup {files} {
     return $figures
 }
 
+# One row a cycle: the output CM against vcm (0.9 V) and the full-scale error.
+proc measure::bench::cmsweep {files} {
+    lassign [measure::read_table [single $files] {cycle gain cds_in out out_cm}] - gains inputs outputs commons
+    set figures {}
+    foreach gain $gains cds_in $inputs out $outputs out_cm $commons {
+        lappend figures vocm_err_mv [expr {abs($out_cm - 0.9) * 1e3}] \
+            fs_err_pct [measure::fullscale_error_pct $out $gain $cds_in]
+    }
+    return $figures
+}
+
+proc measure::bench::func {files} {
+    lassign [measure::read_table [single $files] {cycle gain cds_in out}] - gains inputs outputs
+    set figures {}
+    foreach gain $gains cds_in $inputs out $outputs {
+        lappend figures err_pct_fs [measure::fullscale_error_pct $out $gain $cds_in]
+    }
+    return $figures
+}
+
+# One row a case: a full-scale cycle, then the dark cycle and the small step that follows it.
+proc measure::bench::cds_small {files} {
+    set names {case gain full_in full_out dark_in dark_out small_in small_out}
+    set columns [lrange [measure::read_table [single $files] $names] 1 end]
+    set figures {}
+    foreach gain [lindex $columns 0] full_in [lindex $columns 1] full_out [lindex $columns 2] \
+        dark_in [lindex $columns 3] dark_out [lindex $columns 4] small_in [lindex $columns 5] \
+        small_out [lindex $columns 6] {
+        lappend figures small_in_mv [expr {($small_in - $dark_in) * 1e3}] \
+            small_err_pct [measure::small_error_pct $small_out $dark_out $gain $small_in $dark_in] \
+            fs_err_pct [measure::fullscale_error_pct $full_out $gain $full_in]
+    }
+    return $figures
+}
+
+# Each column is one gate-to-terminal voltage of a boosted switch, read over the full-scale and
+# the dark cycle.
+proc measure::bench::gate_stress {files} {
+    set names {time gate_col_r gate_bank_r gate_col_s gate_bank_s gate_bar_r gate_bar_s}
+    set columns [measure::read_table [single $files] $names]
+    set times [lindex $columns 0]
+    measure::check_scale $times
+    set figures {}
+    foreach values [lrange $columns 1 end] {
+        lappend figures vg_max [measure::peak $times $values 200e-9 600e-9]
+    }
+    return $figures
+}
+
+# Stage-1 gain from the input to o1, stage-2 gain from o1 to the output, at one frequency.
+proc measure::bench::stage1_gain {files} {
+    set path [single $files]
+    set columns [measure::read_table $path {frequency in_diff in_diff o1_diff o1_diff out_diff out_diff}]
+    if {[llength [lindex $columns 0]] != 1} {
+        measure::fail "$path: [llength [lindex $columns 0]] rows, expected 1"
+    }
+    lassign [concat {*}$columns] - in_re in_im o1_re o1_im out_re out_im
+    return [list stage1_db [measure::gain_db $o1_re $o1_im $in_re $in_im] \
+        stage2_db [measure::gain_db $out_re $out_im $o1_re $o1_im]]
+}
+
+# The first file is mid-swing, each further one a full-scale swing, whose droop is the gain it
+# loses against mid-swing.
+proc measure::bench::out_swing {files} {
+    if {[llength $files] < 2} {
+        measure::fail "[llength $files] files, expected mid-swing and at least one full-scale swing"
+    }
+    set gains {}
+    foreach path $files {
+        set columns [measure::read_table $path {frequency in_diff in_diff out_diff out_diff}]
+        if {[llength [lindex $columns 0]] != 1} {
+            measure::fail "$path: [llength [lindex $columns 0]] rows, expected 1"
+        }
+        lassign [concat {*}$columns] - in_re in_im out_re out_im
+        lappend gains [measure::gain_db $out_re $out_im $in_re $in_im]
+    }
+    set mid [lindex $gains 0]
+    set figures [list a2_mid_db $mid]
+    foreach swing [lrange $gains 1 end] {
+        lappend figures a2_fs_db $swing a2_droop_db [expr {$mid - $swing}]
+    }
+    return $figures
+}
+
 proc measure::bench::single {files} {
     if {[llength $files] != 1} {
         measure::fail "[llength $files] files, expected 1"
@@ -416,6 +540,12 @@ set measure::default_files {
     psrr        psrr_drift.txt
     noise       noise_parts.txt
     startup     {startup_0.txt startup_1.txt}
+    cmsweep     cmsweep_cycles.txt
+    func        func_cycles.txt
+    cds_small   cds_small_cases.txt
+    gate_stress gate_stress_wave.txt
+    stage1_gain stage1_ac.txt
+    out_swing   {out_swing_mid.txt out_swing_1.txt out_swing_-1.txt}
 }
 
 # COMMAND LINE

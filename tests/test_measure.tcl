@@ -543,6 +543,101 @@ test startup-1.5 {one file fails} -body {
     refused [run_measure startup [write_table startup_one.txt {time vc isup iref} [startup_rows 20e-9 15e-9 2.3e-3]]] {*expected the enable and the ramp*}
 } -result refused
 
+# CDS ERRORS
+test fullscale-1.1 {full-scale error in %FS, above and below the ideal output} -body {
+    list [near [measure::fullscale_error_pct 0.905 2 0.45] 0.5 1e-12] [near [measure::fullscale_error_pct 0.895 2 0.45] 0.5 1e-12] \
+        [near [measure::fullscale_error_pct 0.23 0.5 0.45] 0.5 1e-12]
+} -result {ok ok ok}
+
+test small-1.1 {small-step gain error against the dark cycle, high and low} -body {
+    set dark_out 1.5e-3
+    list [near [measure::small_error_pct [expr {$dark_out + 2 * 4e-3 * 1.01}] $dark_out 2 4.02e-3 0.02e-3] 1 1e-9] \
+        [near [measure::small_error_pct [expr {$dark_out + 0.5 * 4e-3 * 0.97}] $dark_out 0.5 4.02e-3 0.02e-3] -3 1e-9]
+} -result {ok ok}
+
+test small-1.2 {no small step fails} -body {
+    message_of {measure::small_error_pct 1e-3 1e-3 2 4e-3 4e-3}
+} -match glob -result {*no small step*}
+
+test peak-1.1 {largest point inside the window, early or late, ignoring larger ones outside} -body {
+    set times {0 1 2 3 4 5 6}
+    list [measure::peak $times {9 1 5 2 3 4 9} 1 5] [measure::peak $times {9 1 2 3 4 5 9} 1 5] [measure::peak $times {-3 -1 -2 -5 -4 -6 0} 1 5]
+} -result {5 5 -1}
+
+test peak-1.2 {a window without points fails} -body {
+    message_of {measure::peak {0 1 2} {1 2 3} 1.2 1.8}
+} -match glob -result {*no point*}
+
+test cmsweep-1.1 {cmsweep bench: CM error against vcm and full-scale error each cycle} -body {
+    set rows {{1 2 0.45 0.905 0.913} {2 0.5 0.45 0.2225 0.885}}
+    lassign [run_measure cmsweep [write_table cmsweep.txt {cycle gain cds_in out out_cm} $rows]] status output
+    set values [figures $output]
+    list $status [near [lindex $values 1] 13 1e-6] [near [lindex $values 3] 0.5 1e-9] [near [lindex $values 5] 15 1e-6] \
+        [near [lindex $values 7] 0.25 1e-9] [lindex $values 0] [lindex $values 2]
+} -result {0 ok ok ok ok vocm_err_mv fs_err_pct}
+
+test func-1.1 {func bench: full-scale error each cycle} -body {
+    set rows {{1 2 0 0.002} {2 1 0.45 0.447}}
+    lassign [run_measure func [write_table func.txt {cycle gain cds_in out} $rows]] status output
+    set values [figures $output]
+    list $status [lindex $values 0] [near [lindex $values 1] 0.2 1e-9] [near [lindex $values 3] 0.3 1e-9]
+} -result {0 err_pct_fs ok ok}
+
+test cds_small-1.1 {small-CDS bench: small input, its gain error and the full-scale error} -body {
+    set rows [list [list 0 2 0.45 0.903 0.01 0.021 0.014 [expr {0.021 + 2 * 4e-3 * 0.99}]]]
+    lassign [run_measure cds_small [write_table cds_small.txt {case gain full_in full_out dark_in dark_out small_in small_out} $rows]] status output
+    set values [figures $output]
+    list $status [lindex $values 0] [near [lindex $values 1] 4 1e-9] [lindex $values 2] [near [lindex $values 3] -1 1e-9] \
+        [lindex $values 4] [near [lindex $values 5] 0.3 1e-9]
+} -result {0 small_in_mv ok small_err_pct ok fs_err_pct ok}
+
+test gate_stress-1.1 {gate-stress bench: peak of each terminal pair from 200 ns on} -body {
+    set rows {}
+    foreach time {0 100e-9 200e-9 300e-9 400e-9 500e-9 600e-9} {
+        set late [expr {$time >= 200e-9}]
+        lappend rows [list $time [expr {$late ? 1.0 + $time * 1e6 : 2.5}] 1.1 1.2 1.3 1.4 [expr {-$time * 1e6}]]
+    }
+    lassign [run_measure gate_stress [write_table gate_stress.txt {time gate_col_r gate_bank_r gate_col_s gate_bank_s gate_bar_r gate_bar_s} $rows]] status output
+    set values {}
+    foreach {name value} [figures $output] {
+        lappend values [format %.6g $value]
+    }
+    list $status $values
+} -result {0 {1.6 1.1 1.2 1.3 1.4 -0.2}}
+
+# AC GAIN
+test gain_db-1.1 {gain in dB of a complex ratio, up and down} -body {
+    list [near [measure::gain_db 3 4 0.05 0] 40 1e-9] [near [measure::gain_db 0 -0.05 -3 4] -40 1e-9]
+} -result {ok ok}
+
+test gain_db-1.2 {no input fails} -body {
+    message_of {measure::gain_db 1 0 0 0}
+} -match glob -result {*no signal*}
+
+test stage1_gain-1.1 {stage-1 bench: input to o1 and o1 to output} -body {
+    set path [write_table stage1.txt {frequency in_diff in_diff o1_diff o1_diff out_diff out_diff} {{10 1 0 -60 80 -600 -800}}]
+    lassign [run_measure stage1_gain $path] status output
+    set values [figures $output]
+    list $status [lindex $values 0] [near [lindex $values 1] 40 1e-9] [lindex $values 2] [near [lindex $values 3] 20 1e-9]
+} -result {0 stage1_db ok stage2_db ok}
+
+test out_swing-1.1 {output-swing bench: droop of each full-scale swing against mid-swing} -body {
+    set mid [write_table swing_mid.txt {frequency in_diff in_diff out_diff out_diff} {{1e3 1 0 -56 0}}]
+    set high [write_table swing_high.txt {frequency in_diff in_diff out_diff out_diff} {{1e3 1 0 -28 0}}]
+    set low [write_table swing_low.txt {frequency in_diff in_diff out_diff out_diff} {{1e3 1 0 0 -42}}]
+    lassign [run_measure out_swing $mid $high $low] status output
+    set values [figures $output]
+    set names {}
+    foreach {name value} $values {
+        lappend names $name
+    }
+    list $status $names [near [lindex $values 5] [expr {20 * log10(2)}] 1e-9] [near [lindex $values 9] [expr {20 * log10(56.0 / 42)}] 1e-9]
+} -result {0 {a2_mid_db a2_fs_db a2_droop_db a2_fs_db a2_droop_db} ok ok}
+
+test out_swing-1.2 {mid-swing alone fails} -body {
+    refused [run_measure out_swing [write_table swing_only.txt {frequency in_diff in_diff out_diff out_diff} {{1e3 1 0 -56 0}}]] {*at least one full-scale*}
+} -result refused
+
 # COMMAND LINE
 test cli-1.1 {settle bench prints settling and power} -body {
     lassign [first_order 0 400e-9 300e-9 0 1 $tau] times values
@@ -604,11 +699,18 @@ set headers {
     psrr        {cycle phase drift tone}
     noise       {kt bank_c feedback_c held_v amplify_v}
     startup     {time vc isup iref}
+    cmsweep     {cycle gain cds_in out out_cm}
+    func        {cycle gain cds_in out}
+    cds_small   {case gain full_in full_out dark_in dark_out small_in small_out}
+    gate_stress {time gate_col_r gate_bank_r gate_col_s gate_bank_s gate_bar_r gate_bar_s}
+    stage1_gain {frequency in_diff in_diff o1_diff o1_diff out_diff out_diff}
+    out_swing   {frequency in_diff in_diff out_diff out_diff}
 }
 
-# The loop bench takes pairs and start-up takes two cases, so each gets the bad file twice.
+# The loop bench takes pairs, start-up two cases and the output-swing bench at least two swings,
+# so each gets the bad file twice.
 proc bad_run {name path} {
-    if {$name in {loop startup}} {
+    if {$name in {loop startup out_swing}} {
         return [run_measure $name $path $path]
     }
     return [run_measure $name $path]
