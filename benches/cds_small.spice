@@ -39,8 +39,16 @@ tran 0.1n 5000n
 let vd = v(outp) - v(outn)
 compose gains values 2 2 1 1 0.5 0.5
 
-* ERRORS EACH CASE
-* The small step is read against the dark cycle just before it, so the offset cancels.
+* READINGS EACH CASE
+* benches/measure.tcl reads the small step against the dark cycle just before it, so the offset
+* cancels, and takes the full-scale error of the first cycle.
+let gain_case = vector(6)
+let full_in_case = vector(6)
+let full_out_case = vector(6)
+let dark_in_case = vector(6)
+let dark_out_case = vector(6)
+let small_in_case = vector(6)
+let small_out_case = vector(6)
 let case = 0
 while case < 6
   let k = 1 + 4 * case
@@ -65,14 +73,30 @@ while case < 6
   meas tran small_signal find v(col) at=$&t_signal
   meas tran small_out find vd at=$&t_out
 
-  let small_in = (small_reset - small_signal) - (dark_reset - dark_signal)
-  let small_in_mv = small_in * 1e3
-  let small_err_pct = ((small_out - dark_out) / (gains[case] * small_in) - 1) * 100
-  let fs_err_pct = abs(full_out - gains[case] * (full_reset - full_signal)) * 100
-  print small_in_mv
-  print small_err_pct
-  print fs_err_pct
+  let gain_case[case] = gains[case]
+  let full_in_case[case] = full_reset - full_signal
+  let full_out_case[case] = full_out
+  let dark_in_case[case] = dark_reset - dark_signal
+  let dark_out_case[case] = dark_out
+  let small_in_case[case] = small_reset - small_signal
+  let small_out_case[case] = small_out
   let case = case + 1
 end
+
+* TABLE
+set tran_plot = $curplot
+setplot new
+compose case values 0 1 2 3 4 5
+let gain = {$tran_plot}.gain_case
+let full_in = {$tran_plot}.full_in_case
+let full_out = {$tran_plot}.full_out_case
+let dark_in = {$tran_plot}.dark_in_case
+let dark_out = {$tran_plot}.dark_out_case
+let small_in = {$tran_plot}.small_in_case
+let small_out = {$tran_plot}.small_out_case
+setscale case
+set wr_singlescale
+set wr_vecnames
+wrdata cds_small_cases.txt gain full_in full_out dark_in dark_out small_in small_out
 .endc
 .end

@@ -29,7 +29,12 @@ let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
 compose gains values 2 2 2 2 1 1 1 0.5 0.5 0.5
 
-* COMMON MODE AND FULL-SCALE ERROR EACH CYCLE
+* READINGS EACH CYCLE
+* benches/measure.tcl takes the CM error against vcm and the full-scale error of each cycle.
+let gain_cycle = vector(9)
+let cds_in_cycle = vector(9)
+let out_cycle = vector(9)
+let cm_cycle = vector(9)
 let k = 1
 while k < 10
   let t_reset = k * 200n + 39.5n
@@ -39,11 +44,25 @@ while k < 10
   meas tran col_signal find v(col) at=$&t_signal
   meas tran out find vd at=$&t_out
   meas tran out_cm find vc at=$&t_out
-  let vocm_err_mv = abs(out_cm - 0.9) * 1e3
-  let fs_err_pct = abs(out - gains[k] * (col_reset - col_signal)) * 100
-  print vocm_err_mv
-  print fs_err_pct
+  let row = k - 1
+  let gain_cycle[row] = gains[k]
+  let cds_in_cycle[row] = col_reset - col_signal
+  let out_cycle[row] = out
+  let cm_cycle[row] = out_cm
   let k = k + 1
 end
+
+* TABLE
+set tran_plot = $curplot
+setplot new
+compose cycle values 1 2 3 4 5 6 7 8 9
+let gain = {$tran_plot}.gain_cycle
+let cds_in = {$tran_plot}.cds_in_cycle
+let out = {$tran_plot}.out_cycle
+let out_cm = {$tran_plot}.cm_cycle
+setscale cycle
+set wr_singlescale
+set wr_vecnames
+wrdata cmsweep_cycles.txt gain cds_in out out_cm
 .endc
 .end

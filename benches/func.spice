@@ -30,8 +30,11 @@ tran 0.1n 1800n
 let vd = v(outp) - v(outn)
 compose gains values 2 2 2 1 1 0.5 0.5 2 2
 
-* ERROR EACH CYCLE
-* Full scale is 1 V differential at the output.
+* READINGS EACH CYCLE
+* benches/measure.tcl takes the full-scale error of each cycle.
+let gain_cycle = vector(8)
+let cds_in_cycle = vector(8)
+let out_cycle = vector(8)
 let k = 1
 while k < 9
   let t_reset = k * 200n + 39.5n
@@ -40,9 +43,23 @@ while k < 9
   meas tran col_reset find v(col) at=$&t_reset
   meas tran col_signal find v(col) at=$&t_signal
   meas tran out find vd at=$&t_out
-  let err_pct_fs = abs(out - gains[k] * (col_reset - col_signal)) * 100
-  print err_pct_fs
+  let row = k - 1
+  let gain_cycle[row] = gains[k]
+  let cds_in_cycle[row] = col_reset - col_signal
+  let out_cycle[row] = out
   let k = k + 1
 end
+
+* TABLE
+set tran_plot = $curplot
+setplot new
+compose cycle values 1 2 3 4 5 6 7 8
+let gain = {$tran_plot}.gain_cycle
+let cds_in = {$tran_plot}.cds_in_cycle
+let out = {$tran_plot}.out_cycle
+setscale cycle
+set wr_singlescale
+set wr_vecnames
+wrdata func_cycles.txt gain cds_in out
 .endc
 .end

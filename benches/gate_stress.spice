@@ -25,9 +25,9 @@ let gate_bar_r = v(xtb.xdut.xsample.gate_bar) - v(xtb.xdut.xsample.bot_r)
 let gate_bar_s = v(xtb.xdut.xsample.gate_bar) - v(xtb.xdut.xsample.bot_s)
 
 * EVERY TERMINAL OF EACH SWITCH
-foreach pair gate_col_r gate_bank_r gate_col_s gate_bank_s gate_bar_r gate_bar_s
-  meas tran vg_max max $pair from=200n to=600n
-  print vg_max
-end
+* benches/measure.tcl takes the peak of each from 200 ns on.
+set wr_singlescale
+set wr_vecnames
+wrdata gate_stress_wave.txt gate_col_r gate_bank_r gate_col_s gate_bank_s gate_bar_r gate_bar_s
 .endc
 .end
