@@ -36,15 +36,20 @@ vacp o1p o1p_dc dc 0 ac 0.5
 vacn o1n o1n_dc dc 0 ac 0.5 180
 
 .control
+* benches/measure.tcl takes the gain of each swing and the droop of each full-scale swing against
+* mid-swing.
+set wr_singlescale
+set wr_vecnames
+
 * MID-SWING
 alterparam vdiff=0
 reset
 op
 print v(outp) v(outn) v(o1p) v(o1n)
 ac lin 1 1k 1k
-let a2_mid_db = db(v(outp) - v(outn))
-print a2_mid_db
-set mid = "$&a2_mid_db"
+let in_diff = v(o1p) - v(o1n)
+let out_diff = v(outp) - v(outn)
+wrdata out_swing_mid.txt in_diff out_diff
 
 * FULL SCALE, BOTH SIGNS
 foreach swing 1 -1
@@ -53,10 +58,9 @@ foreach swing 1 -1
   op
   print v(outp) v(outn)
   ac lin 1 1k 1k
-  let a2_fs_db = db(v(outp) - v(outn))
-  let a2_droop_db = $mid - a2_fs_db
-  print a2_fs_db
-  print a2_droop_db
+  let in_diff = v(o1p) - v(o1n)
+  let out_diff = v(outp) - v(outn)
+  wrdata out_swing_{$swing}.txt in_diff out_diff
 end
 .endc
 .end

@@ -25,9 +25,15 @@ vinn inn fbn dc 0 ac 0.5 180
 
 .control
 ac lin 1 10 10
-let stage1_db = db(mag((v(o1p) - v(o1n)) / (v(inp) - v(inn))))
-let stage2_db = db(mag((v(outp) - v(outn)) / (v(o1p) - v(o1n))))
-print stage1_db
-print stage2_db
+
+* DIFFERENCES
+* benches/measure.tcl takes the stage-1 gain from the input to o1 and the stage-2 gain from o1 to
+* the output.
+let in_diff = v(inp) - v(inn)
+let o1_diff = v(o1p) - v(o1n)
+let out_diff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata stage1_ac.txt in_diff o1_diff out_diff
 .endc
 .end
