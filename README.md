@@ -60,11 +60,30 @@ One row of the specification is open and listed in signoff/pending: the model ro
 On a fresh machine with the tools listed below, two commands cover the work:
 
     make demo    # five pixels through the channel at tt; prints the outputs and writes build/demo/cycle.png
-    make test    # draws and extracts the OTA core, signoff run on every configuration in signoff/, then the open items
+    make test    # draws and extracts the OTA core, script tests, signoff run on every configuration in signoff/, then the open items
 
 The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f224c, from the schematic netlists at tt. It shows the column line and both outputs over a settling cycle, a dark pixel and pixels at a third, two thirds and all of full scale.
 
 `make test` is what CI runs (.ci/run, which first installs the Debian packages it needs). Its verdict is the last line of each `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints.
+
+## Measurements
+
+The benches' decks print no figures of their own. Each writes the vectors that its figures need into its run folder with `wrdata`, and signoff then runs `tclsh benches/measure.tcl BENCH` as the bench's post script, which prints the figures under the names that the rows judge. The block configurations signoff/wrac_cmff.toml and signoff/wrac_out.toml do the same, and crossings/crossings.toml takes the benches of signoff/wrac.toml as they are. The same procedures can be run by hand on any files of the same form (`tclsh benches/measure.tcl settle build/.../settle_wave.txt`).
+
+| Measurement | Rule |
+|---|---|
+| settling | last crossing of a band of 0.1% of the value at the final instant, with the output inside the band at a simulated point before that instant |
+| power | trapezoidal mean of the supply power over the window |
+| gain and offset | line through two CDS points, with the gain error taken against the bench's nominal gain of 2 |
+| phase margin | loop gain from Middlebrook's double injection, T = (tv ti - 1) / (tv + ti + 2), read at its first falling unity crossing with the phase unwrapped from the low-frequency end (a loop with positive feedback at low frequency reads -180 deg) |
+| supply rejection | error at the tone's worst phase from two readings 72 degrees apart, one pair a gain |
+| noise | sampled kT/C of both banks through CF, added in power to the two .noise integrals |
+| start-up | later of the last crossings of the output CM's 5 mV band and the supply current's 2% band, from `en` rising or the start of the supply ramp (a final current under 0.5 mA reads 1e6 ns) |
+| CDS errors | full-scale error against the gain times the CDS input, with 1 V of output as full scale, the output CM against 0.9 V, and a small step's gain error read against the dark cycle before it |
+| gate stress | largest simulated point of each gate-to-terminal voltage over the full-scale and dark cycles |
+| block gains | gain in dB between two complex differences of one AC point, and the droop of each full-scale swing against mid-swing |
+
+A measurement that cannot complete (a missing, empty or garbled file, a NaN, no band or unity crossing, an output that never settles) exits non-zero with a message and prints no figure, so the row fails. tests/test_measure.tcl checks every procedure against known answers and bad inputs, and `make test` runs it before the sign-off. A test that fails and cannot be fixed is listed in tests/misses.txt with its reason. The runner reports such a miss and fails on any failure that is not listed, and on a listed miss that passes.
 
 ## Tools
 
@@ -77,6 +96,7 @@ The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f
 | netgen, KLayout | LVS and the kit's DRC deck, run by signoff |
 | GNU make, patch | targets, and the planted faults that signoff applies to a copy |
 | python3-matplotlib | the demo's plot |
+| Tcl 8.6 (`tclsh`, tcltest) | the benches' measurement script and its tests |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout plots in doc/, made by layout/layout_png.py outside CI |
 
 ## Layout of the repository
@@ -84,9 +104,9 @@ The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f
 | Path | Contents |
 |---|---|
 | circuits/ | hand-written SPICE of the four blocks and the top level |
-| benches/ | ngspice decks of the sign-off benches, the bench pixel (pixel4t) and the ADC load |
+| benches/ | ngspice decks of the sign-off benches, the bench pixel (pixel4t), the ADC load, and measure.tcl, which computes the benches' figures |
 | layout/ | Magic Tcl scripts of the two drawn blocks, the finger-merging script for their extraction, and the layout plot script |
 | signoff/ | wrac.toml (benches, faults, own rows), wrac_cmff.toml and wrac_out.toml (the drawn blocks alone: DRC, LVS, one row each), the locked wrac.limits.toml, and pending |
-| tests/ | tests of the plot and merge scripts, their inputs (tests/cases/), and the planted faults (tests/faults/), each a patch that signoff applies to a copy |
+| tests/ | tests of the plot, merge and measurement scripts, their inputs (tests/cases/), the list of known test misses (misses.txt), and the planted faults (tests/faults/), each a patch that signoff applies to a copy |
 | demo/ | the demo deck and its plot script |
 | doc/ | datasheet, design review, and notes on each design failure |
