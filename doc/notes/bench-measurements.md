@@ -1,0 +1,27 @@
+# Bench figures computed outside the decks
+
+Every bench figure is now computed by benches/measure.tcl, which signoff runs after each deck as the bench's post script. The decks write their waveforms, AC ratios or point readings with `wrdata`, and the script prints the figures under the names that the decks printed before. tests/test_measure.tcl holds the known-answer tests of each procedure.
+
+## Figures before and after
+
+We ran each bench once at tt before and once after the move, with `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`. The channel benches ran with the extracted OTA core (`wrac_cmff`, `wrac_out`) and the schematic sampler and bias tree, and the block benches with their extracted block. `psrr` ran without its 20 mismatch samples.
+
+| Bench | Figures compared | Result |
+|---|---|---|
+| `gain`, `psrr`, `noise`, `cmsweep`, `func`, `cds_small`, `stage1_gain` | every printed figure | identical to the last printed digit |
+| `loop`, `cmloop`, `startup`, `gate_stress`, `settle` (`power_mw`), `settle_fast` | every printed figure | equal within the 7 significant digits of the old deck's `meas` results |
+| `settle` (`settle_ns`) | one figure | 51.7828 ns before, 51.7855 ns after |
+| `out_swing` (`a2_droop_db`) | two figures | 2.449453 dB before, 2.449491 dB after |
+
+The two differences come from the old decks, not from the script:
+
+- ngspice's `meas` returns its result rounded to 7 significant digits. The settle deck took the final value of the output that way (1.017687 V in place of 1.0176874 V) and set the 0.1% band from it. Near the band edge the error changes by only 14 uV in 0.1 ns, so the 0.4 uV of rounding moved the band crossing by 2.7 ps. With the final value rounded as `meas` rounds it, the script gives 51.78285 ns, the old figure.
+- The output-swing deck carried the mid-swing gain through a string (`$&`), which keeps 6 significant digits (35.0028 dB in place of 35.0028385 dB). The droop therefore read 3.9e-5 dB low.
+
+The intermediate `meas` results that the old decks printed under their own names (`vfinal`, `tsettled`, `pavg`, `unity_hz`, `unity_phase`, `isup_final`, `vc_final`, `t_vc`, `t_i`) are no longer printed. No row judges them. The point readings that the decks still take with `meas` (`reset_low`, `out`, `col_reset` and the like) are printed as before.
+
+The planted Miller fault (tests/faults/miller_wrong_side.patch) was applied to a copy of the project, drawn and extracted, and the loop bench run at tt through the script: the phase margin reads -97.5 deg and the row misses, as it must. Three more runs went through the script: `loop` at the crossing corner ff_hot_lowsupply through crossings/crossings.toml (61.27 deg worst), `settle` at ss_hot (68.656 ns against 68.659 ns in the README's sign-off table) and `settle_fast` at ff_hot (46.338 ns against 46.339 ns). No other corner was run, and no whole sign-off run was made.
+
+## Settling that never ends
+
+The band is taken around the value at the final instant, so every record crosses it at the latest just before that instant. An output that is still moving (a ramp or a sustained oscillation) would otherwise read close to the whole window as its settling time. The script fails the measurement when the output is inside the band at no simulated point before the final instant. The closest case met so far is `settle_fast` at ff_hot (46.3 ns of a 47 ns window), which still has seven simulated points inside the band before the final instant.
