@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
+TCLSH ?= tclsh
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CORNERS := ss_cold ff_hot_lowsupply ss_cold_highsupply ff_passives_high ss_passives_low
@@ -13,8 +14,9 @@ SIM := $(SIGNOFF) sim --samples 0
 
 test: layout
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
-	tclsh tests/test_model.tcl
-	tclsh tests/test_model_measure.tcl
+	$(TCLSH) tests/test_measure.tcl
+	$(TCLSH) tests/test_model.tcl
+	$(TCLSH) tests/test_model_measure.tcl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=$$?; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
