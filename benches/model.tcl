@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [pwd]
+source [file join $root benches measure.tcl]
 source [file join $root benches model_measure.tcl]
 set cells {wrac_bias wrac_sample wrac_cmff wrac_out}
 set pi 3.141592653589793
@@ -104,8 +105,10 @@ lassign [transfer_fit $transfer $vdd $loop_gain] sample_gain sample_offset
 # Slew rate: the steepest output edge of the second cycle.
 set slew [steepest $transfer 6 7 300e-9 330e-9]
 
-set noise [run_deck model_noise benches/noise.spice]
-set noise_ota [expr {sqrt([figure $noise held_uv] ** 2 + [figure $noise amplify_uv] ** 2) * 1e-6}]
+# The model adds the banks' kT/C itself, so it takes the OTA's two terms of the noise sum alone.
+run_deck model_noise benches/noise.spice
+set noise [measure::bench::noise [list [file join $dir noise_parts.txt]]]
+set noise_ota [expr {sqrt([dict get $noise held_uv] ** 2 + [dict get $noise amplify_uv] ** 2) * 1e-6}]
 
 # PARAMETER FILE
 set parameters [dict create \
