@@ -319,6 +319,32 @@ proc measure::peak {times values start stop} {
     return $found
 }
 
+# Smallest simulated point between start and stop.
+proc measure::trough {times values start stop} {
+    set negated {}
+    foreach value $values {
+        lappend negated [expr {-$value}]
+    }
+    return [expr {-[peak $times $negated $start $stop]}]
+}
+
+# CONVERSION
+# One cycle of the channel bench starting at start: the column reset level at 39.5 ns, its signal
+# level at 79.5 ns and the output at the ADC edge, 196 ns.
+proc measure::conversion {times col out start} {
+    return [list [value_at $times $col [expr {$start + 39.5e-9}]] \
+        [value_at $times $col [expr {$start + 79.5e-9}]] \
+        [value_at $times $out [expr {$start + 196e-9}]]]
+}
+
+proc measure::difference {plus minus} {
+    set result {}
+    foreach a $plus b $minus {
+        lappend result [expr {$a - $b}]
+    }
+    return $result
+}
+
 # AC GAIN
 # Gain in dB from the complex output and input of one AC point.
 proc measure::gain_db {out_re out_im in_re in_im} {
@@ -520,6 +546,113 @@ proc measure::bench::out_swing {files} {
     return $figures
 }
 
+# Cycle 1 (200 to 400 ns) with en low and the phases running, then the two conversions after en
+# rises at 401 ns. The bench reference's own two branches are written apart from the supply current.
+proc measure::bench::powerdown {files} {
+    set names {time outp outn col ota_inp ota_inn isup ref_branches}
+    lassign [measure::read_table [single $files] $names] times outp outn col inp inn isup branches
+    measure::check_scale $times
+
+    # OFF STATE
+    set supply [measure::average $times $isup 200e-9 400e-9]
+    set figures [list off_ref_a [measure::average $times $branches 200e-9 400e-9] off_isup_a $supply \
+        off_supply_ua [expr {$supply * 1e6}]]
+    lappend figures off_outp_v [measure::average $times $outp 200e-9 400e-9] \
+        off_outn_v [measure::average $times $outn 200e-9 400e-9]
+    set ripple 0
+    foreach side {outp outn} values [list $outp $outn] {
+        set low [measure::trough $times $values 200e-9 400e-9]
+        set high [measure::peak $times $values 200e-9 400e-9]
+        lappend figures off_${side}_min_v $low off_${side}_max_v $high
+        set ripple [expr {max($ripple, $high - $low)}]
+    }
+    lappend figures off_out_ripple_mv [expr {$ripple * 1e3}]
+    set inp_max [measure::peak $times $inp 200e-9 400e-9]
+    set inn_max [measure::peak $times $inn 200e-9 400e-9]
+    lappend figures off_inp_max_v $inp_max off_inn_max_v $inn_max off_input_max_v [expr {max($inp_max, $inn_max)}]
+
+    # FIRST CONVERSIONS
+    set vd [measure::difference $outp $outn]
+    set wake {}
+    foreach conversion {1 2} order {first second} start {400e-9 600e-9} {
+        lassign [measure::conversion $times $col $vd $start] reset signal out
+        set error [measure::fullscale_error_pct $out 2 [expr {$reset - $signal}]]
+        lappend figures col_reset_$conversion $reset col_signal_$conversion $signal out_$conversion $out \
+            ${order}_err_pct_fs $error
+        if {$wake eq {} && $error <= 2} {
+            set wake [expr {($start + 196e-9 - 401e-9) * 1e9}]
+        }
+    }
+
+    # WAKE-UP
+    # From en rising to the ADC edge of the first conversion within the function row's 2 %FS. When
+    # neither conversion gets there the figure is left out, so that nothing can read it as met.
+    if {$wake eq {}} {
+        puts stderr "powerdown: neither conversion after en rises is within 2 %FS, so wake_ns is left out"
+    } else {
+        lappend figures wake_ns $wake
+    }
+    return $figures
+}
+
+# Dark, full scale, over range, full scale. The memory of the overload is the change of the
+# channel's own error (output less gain 2 times the column CDS) between the full-scale cycles,
+# because the bench pixel itself settles a few mV differently after the overload.
+proc measure::bench::overrange {files} {
+    lassign [measure::read_table [single $files] {time outp outn col}] times outp outn col
+    measure::check_scale $times
+    set vd [measure::difference $outp $outn]
+
+    # OVER-RANGE CYCLE
+    lassign [measure::conversion $times $col $vd 400e-9] reset signal out
+    set figures [list col_reset_over $reset col_signal_over $signal over_ideal_v [expr {2 * ($reset - $signal)}] \
+        over_out_v $out over_outp_v [measure::value_at $times $outp 596e-9] \
+        over_outn_v [measure::value_at $times $outn 596e-9]]
+
+    # RECOVERY
+    foreach case {before after} start {200e-9 600e-9} {
+        lassign [measure::conversion $times $col $vd $start] reset signal out
+        lappend figures col_reset_$case $reset col_signal_$case $signal out_$case $out
+        set cds($case) [expr {$reset - $signal}]
+        set output($case) $out
+    }
+    foreach case {before after} {
+        lappend figures ${case}_err_pct_fs [measure::fullscale_error_pct $output($case) 2 $cds($case)]
+    }
+    set error_before [expr {$output(before) - 2 * $cds(before)}]
+    set error_after [expr {$output(after) - 2 * $cds(after)}]
+    lappend figures memory_mv [expr {($error_after - $error_before) * 1e3}]
+    return $figures
+}
+
+# Files in run order: nominal, vcm at 0.85 V, vcm at 0.95 V, a supply step in sampling and one in
+# amplify. Each output is read at the ADC edge (396 ns) against the nominal run's.
+proc measure::bench::supply_vcm {files} {
+    if {[llength $files] != 5} {
+        measure::fail "[llength $files] files, expected the nominal run, two vcm levels and two supply steps"
+    }
+    set outputs {}
+    set commons {}
+    foreach path $files {
+        lassign [measure::read_table $path {time vd vc}] times vd vc
+        measure::check_scale $times
+        lappend outputs [measure::value_at $times $vd 396e-9]
+        lappend commons [measure::value_at $times $vc 396e-9]
+    }
+
+    set nominal [lindex $outputs 0]
+    set figures [list nominal_out_v $nominal nominal_cm_v [lindex $commons 0]]
+    foreach case {vcm_low vcm_high} index {1 2} {
+        set out [lindex $outputs $index]
+        lappend figures ${case}_out_v $out ${case}_cm_v [lindex $commons $index] ${case}_fs_mv [expr {($out - $nominal) * 1e3}]
+    }
+    foreach case {step_sample step_amp} index {3 4} {
+        set out [lindex $outputs $index]
+        lappend figures ${case}_out_v $out ${case}_mv [expr {($out - $nominal) * 1e3}]
+    }
+    return $figures
+}
+
 proc measure::bench::single {files} {
     if {[llength $files] != 1} {
         measure::fail "[llength $files] files, expected 1"
@@ -546,6 +679,10 @@ set measure::default_files {
     gate_stress gate_stress_wave.txt
     stage1_gain stage1_ac.txt
     out_swing   {out_swing_mid.txt out_swing_1.txt out_swing_-1.txt}
+    powerdown   powerdown_wave.txt
+    overrange   overrange_wave.txt
+    supply_vcm  {supply_vcm_nominal.txt supply_vcm_vcm_low.txt supply_vcm_vcm_high.txt
+                 supply_vcm_step_sample.txt supply_vcm_step_amp.txt}
 }
 
 # COMMAND LINE

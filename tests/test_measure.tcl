@@ -605,6 +605,175 @@ test gate_stress-1.1 {gate-stress bench: peak of each terminal pair from 200 ns 
     list $status $values
 } -result {0 {1.6 1.1 1.2 1.3 1.4 -0.2}}
 
+test trough-1.1 {smallest point inside the window, early or late, ignoring smaller ones outside} -body {
+    set times {0 1 2 3 4 5 6}
+    list [measure::trough $times {0 3 1 5 4 2 0} 1 5] [measure::trough $times {0 5 4 3 2 1 0} 1 5] [measure::trough $times {3 1 2 5 4 6 -9} 1 5]
+} -result {1 1 1}
+
+test trough-1.2 {a window without points fails} -body {
+    message_of {measure::trough {0 1 2} {1 2 3} 1.2 1.8}
+} -match glob -result {*no point*}
+
+test conversion-1.1 {column reset at 39.5 ns, signal at 79.5 ns, output at 196 ns into the cycle} -body {
+    set times {}
+    set col {}
+    set out {}
+    for {set step 0} {$step <= 800} {incr step} {
+        lappend times [expr {$step * 1e-9}]
+        lappend col [expr {1.5 - $step * 1e-3}]
+        lappend out [expr {$step * 2e-3}]
+    }
+    set values {}
+    foreach value [measure::conversion $times $col $out 400e-9] {
+        lappend values [format %.9f $value]
+    }
+    set values
+} -result {1.060500000 1.020500000 1.192000000}
+
+# POWER-DOWN AND INPUTS OFF THEIR VALUES
+# Every signal is linear between whole nanoseconds, so that readings and means have exact answers.
+# Outside cycle 1 each off-state signal leaves the range it has inside, to catch a wrong window.
+proc triangle {step low high} {
+    set phase [expr {($step - 200) % 40}]
+    return [expr {$low + ($high - $low) * (1 - abs($phase - 20) / 20.0)}]
+}
+
+# The conversion errors are in volts, against gain 2 times CDS inputs of 0.5 V (cycle 2) and
+# 0.51 V (cycle 3). With swap set the outn and ota_inn ranges are the wider ones.
+proc powerdown_rows {first_error second_error {swap 0} {stop 800}} {
+    set wide {1.35 1.55}
+    set narrow {1.40 1.52}
+    set input_high {1.80 2.10}
+    set input_low {1.80 2.05}
+    if {$swap} {
+        lassign [list $narrow $wide $input_low $input_high] wide narrow input_high input_low
+    }
+    set cds {0 0 0.5 0.51}
+    set outputs [list 0 0 [expr {1.0 + $first_error}] [expr {1.02 + $second_error}]]
+    set rows {}
+    for {set step 0} {$step <= $stop} {incr step} {
+        set cycle [expr {min($step / 200, 3)}]
+        set col [expr {$step % 200 < 60 ? 1.08 : 1.08 - [lindex $cds $cycle]}]
+        if {$step >= 200 && $step <= 400} {
+            set outp [triangle $step {*}$wide]
+            set outn [triangle $step {*}$narrow]
+            set inp [triangle $step {*}$input_high]
+            set inn [triangle $step {*}$input_low]
+            set isup [expr {5e-6 + ($step - 200) * 2e-8}]
+            set branches 2e-5
+        } else {
+            set out [lindex $outputs $cycle]
+            set outp [expr {$step < 100 ? 1.8 : ($step < 200 ? 0.2 : 0.9 + $out / 2)}]
+            set outn [expr {$step < 100 ? 1.8 : ($step < 200 ? 0.2 : 0.9 - $out / 2)}]
+            set inp 2.5
+            set inn 2.5
+            set isup 1e-3
+            set branches 5e-5
+        }
+        lappend rows [list [expr {$step * 1e-9}] $outp $outn $col $inp $inn $isup $branches]
+    }
+    return $rows
+}
+
+proc powerdown_run {name args} {
+    set header {time outp outn col ota_inp ota_inn isup ref_branches}
+    return [run_measure powerdown [write_table $name $header [powerdown_rows {*}$args]]]
+}
+
+# Figures rounded to nine significant digits, in the order printed.
+proc rounded {output} {
+    set values {}
+    foreach {name value} [figures $output] {
+        lappend values $name [format %.9g $value]
+    }
+    return $values
+}
+
+test powerdown-1.1 {power-down bench: off-state figures, both conversions, wake-up at the second} -body {
+    lassign [powerdown_run powerdown_a.txt 0.025 -0.004] status output
+    list $status [rounded $output]
+} -result {0 {off_ref_a 2e-05 off_isup_a 7e-06 off_supply_ua 7 off_outp_v 1.45 off_outn_v 1.46 off_outp_min_v 1.35 off_outp_max_v 1.55 off_outn_min_v 1.4 off_outn_max_v 1.52 off_out_ripple_mv 200 off_inp_max_v 2.1 off_inn_max_v 2.05 off_input_max_v 2.1 col_reset_1 1.08 col_signal_1 0.58 out_1 1.025 first_err_pct_fs 2.5 col_reset_2 1.08 col_signal_2 0.57 out_2 1.016 second_err_pct_fs 0.4 wake_ns 395}}
+
+test powerdown-1.2 {wider ripple and higher input on the other side, wake-up at the first conversion} -body {
+    lassign [powerdown_run powerdown_b.txt -0.004 0.025 1] status output
+    set values [rounded $output]
+    list $status [dict get $values off_outp_v] [dict get $values off_outn_v] [dict get $values off_out_ripple_mv] \
+        [dict get $values off_inp_max_v] [dict get $values off_input_max_v] [dict get $values first_err_pct_fs] \
+        [dict get $values second_err_pct_fs] [dict get $values wake_ns]
+} -result {0 1.46 1.45 200 2.05 2.1 0.4 2.5 195}
+
+test powerdown-1.3 {both conversions within 2 %FS: the first one counts, though the second is closer} -body {
+    lassign [powerdown_run powerdown_c.txt 0.015 0.003] status output
+    set values [rounded $output]
+    list $status [dict get $values first_err_pct_fs] [dict get $values second_err_pct_fs] [dict get $values wake_ns]
+} -result {0 1.5 0.3 195}
+
+test powerdown-1.4 {neither conversion within 2 %FS: no wake-up figure, the others printed} -body {
+    lassign [powerdown_run powerdown_d.txt 0.025 0.03] status output error_text
+    set values [rounded $output]
+    list $status [dict size $values] [dict exists $values wake_ns] [dict get $values second_err_pct_fs] \
+        [string match {*wake_ns is left out*} $error_text]
+} -result {0 21 0 3 1}
+
+test powerdown-1.5 {a record that ends before the second conversion fails} -body {
+    refused [powerdown_run powerdown_short.txt 0.025 -0.004 0 700] {*outside the record*}
+} -result refused
+
+# Dark, full scale (CDS 0.5 V), over range (0.82 V) and full scale again (0.505 V). The errors of the
+# full-scale cycles are in volts.
+proc overrange_rows {before_error after_error} {
+    set cds {0 0.5 0.82 0.505}
+    set outputs [list 0 [expr {1.0 + $before_error}] 1.62 [expr {1.01 + $after_error}]]
+    set rows {}
+    for {set step 0} {$step <= 800} {incr step} {
+        set cycle [expr {min($step / 200, 3)}]
+        set col [expr {$step % 200 < 60 ? 1.08 : 1.08 - [lindex $cds $cycle]}]
+        set out [lindex $outputs $cycle]
+        if {$cycle == 2} {
+            lappend rows [list [expr {$step * 1e-9}] 1.73 0.11 $col]
+        } else {
+            lappend rows [list [expr {$step * 1e-9}] [expr {0.9 + $out / 2}] [expr {0.9 - $out / 2}] $col]
+        }
+    }
+    return $rows
+}
+
+test overrange-1.1 {over-range bench: ideal and clipped output, errors before and after, a falling error} -body {
+    set path [write_table overrange_a.txt {time outp outn col} [overrange_rows 0.004 0.0035]]
+    lassign [run_measure overrange $path] status output
+    list $status [rounded $output]
+} -result {0 {col_reset_over 1.08 col_signal_over 0.26 over_ideal_v 1.64 over_out_v 1.62 over_outp_v 1.73 over_outn_v 0.11 col_reset_before 1.08 col_signal_before 0.58 out_before 1.004 col_reset_after 1.08 col_signal_after 0.575 out_after 1.0135 before_err_pct_fs 0.4 after_err_pct_fs 0.35 memory_mv -0.5}}
+
+test overrange-1.2 {an error that changes sign reads as its whole change, not the change of its size} -body {
+    set path [write_table overrange_b.txt {time outp outn col} [overrange_rows -0.004 0.0035]]
+    lassign [run_measure overrange $path] status output
+    set values [rounded $output]
+    list $status [dict get $values before_err_pct_fs] [dict get $values after_err_pct_fs] [dict get $values memory_mv]
+} -result {0 0.4 0.35 7.5}
+
+# One file a run, read at 396 ns, with both vectors sloped around that instant.
+proc supply_vcm_file {name out common} {
+    set rows {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set offset [expr {$step - 396}]
+        lappend rows [list [expr {$step * 1e-9}] [expr {$out + $offset * 1e-4}] [expr {$common + $offset * 2e-4}]]
+    }
+    return [write_table $name {time vd vc} $rows]
+}
+
+test supply_vcm-1.1 {vcm and supply-step bench: each output against the nominal run's} -body {
+    set files [list [supply_vcm_file vcm_nominal.txt 1.0177 0.91] [supply_vcm_file vcm_low.txt 1.0173 0.862] \
+        [supply_vcm_file vcm_high.txt 1.0179 0.958] [supply_vcm_file step_sample.txt 1.0176 0.91] \
+        [supply_vcm_file step_amp.txt 1.0174 0.9]]
+    lassign [run_measure supply_vcm {*}$files] status output
+    list $status [rounded $output]
+} -result {0 {nominal_out_v 1.0177 nominal_cm_v 0.91 vcm_low_out_v 1.0173 vcm_low_cm_v 0.862 vcm_low_fs_mv -0.4 vcm_high_out_v 1.0179 vcm_high_cm_v 0.958 vcm_high_fs_mv 0.2 step_sample_out_v 1.0176 step_sample_mv -0.1 step_amp_out_v 1.0174 step_amp_mv -0.3}}
+
+test supply_vcm-1.2 {four runs fail} -body {
+    set path [supply_vcm_file vcm_any.txt 1.0177 0.91]
+    refused [run_measure supply_vcm $path $path $path $path] {*expected the nominal run*}
+} -result refused
+
 # AC GAIN
 test gain_db-1.1 {gain in dB of a complex ratio, up and down} -body {
     list [near [measure::gain_db 3 4 0.05 0] 40 1e-9] [near [measure::gain_db 0 -0.05 -3 4] -40 1e-9]
@@ -705,13 +874,19 @@ set headers {
     gate_stress {time gate_col_r gate_bank_r gate_col_s gate_bank_s gate_bar_r gate_bar_s}
     stage1_gain {frequency in_diff in_diff o1_diff o1_diff out_diff out_diff}
     out_swing   {frequency in_diff in_diff out_diff out_diff}
+    powerdown   {time outp outn col ota_inp ota_inn isup ref_branches}
+    overrange   {time outp outn col}
+    supply_vcm  {time vd vc}
 }
 
 # The loop bench takes pairs, start-up two cases and the output-swing bench at least two swings,
-# so each gets the bad file twice.
+# so each gets the bad file twice. The vcm and supply-step bench takes its five runs.
 proc bad_run {name path} {
     if {$name in {loop startup out_swing}} {
         return [run_measure $name $path $path]
+    }
+    if {$name eq "supply_vcm"} {
+        return [run_measure $name {*}[lrepeat 5 $path]]
     }
     return [run_measure $name $path]
 }
