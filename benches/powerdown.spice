@@ -22,56 +22,21 @@ xtb vdd vpix en gsel0 gsel1 rlevel slevel col outp outn channel_tb
 save v(outp) v(outn) v(col) v(xtb.xdut.inp) v(xtb.xdut.inn) vsup#branch
 save @m.xtb.xref.xdiode.msky130_fd_pr__pfet_01v8[id] @m.xtb.xref.xsource.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 800n
-let vd = v(outp) - v(outn)
 
-* OFF STATE
-* Cycle 1, with the phases and the ADC switches running. The bench reference keeps drawing its two
-* 10 uA branches from vdd, so they are taken off the supply current.
-let iref_branches = abs(@m.xtb.xref.xdiode.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtb.xref.xsource.msky130_fd_pr__pfet_01v8[id])
-let isup = -i(vsup) - iref_branches
-meas tran off_ref_a avg iref_branches from=200n to=400n
-meas tran off_isup_a avg isup from=200n to=400n
-let off_supply_ua = off_isup_a * 1e6
-print off_supply_ua
-meas tran off_outp_v avg v(outp) from=200n to=400n
-meas tran off_outn_v avg v(outn) from=200n to=400n
-meas tran off_outp_min_v min v(outp) from=200n to=400n
-meas tran off_outp_max_v max v(outp) from=200n to=400n
-meas tran off_outn_min_v min v(outn) from=200n to=400n
-meas tran off_outn_max_v max v(outn) from=200n to=400n
-let off_out_ripple_mv = max(off_outp_max_v - off_outp_min_v, off_outn_max_v - off_outn_min_v) * 1e3
-print off_out_ripple_mv
-
-* The OTA inputs float near vdd while off, and the phase edges can lift them above it.
-meas tran off_inp_max_v max v(xtb.xdut.inp) from=200n to=400n
-meas tran off_inn_max_v max v(xtb.xdut.inn) from=200n to=400n
-let off_input_max_v = max(off_inp_max_v, off_inn_max_v)
-print off_input_max_v
-
-* FIRST CONVERSIONS AFTER EN RISES
-* Error against gain 2 times the column CDS, in % of the 1 V full scale.
-meas tran col_reset_1 find v(col) at=439.5n
-meas tran col_signal_1 find v(col) at=479.5n
-meas tran out_1 find vd at=596n
-let first_err_pct_fs = abs(out_1 - 2 * (col_reset_1 - col_signal_1)) * 100
-print first_err_pct_fs
-meas tran col_reset_2 find v(col) at=639.5n
-meas tran col_signal_2 find v(col) at=679.5n
-meas tran out_2 find vd at=796n
-let second_err_pct_fs = abs(out_2 - 2 * (col_reset_2 - col_signal_2)) * 100
-print second_err_pct_fs
-
-* WAKE-UP TIME
-* From en rising to the ADC edge of the first conversion within 2 %FS, the bound of the function
-* row. Nothing is printed when neither conversion gets there.
-if first_err_pct_fs <= 2
-  let wake_ns = (596n - 401n) * 1e9
-  print wake_ns
-else
-  if second_err_pct_fs <= 2
-    let wake_ns = (796n - 401n) * 1e9
-    print wake_ns
-  end
-end
+* OFF STATE AND FIRST CONVERSIONS
+* benches/measure.tcl takes the means and extremes over cycle 1 and the errors of the two conversions
+* after en rises. The bench reference keeps drawing its two 10 uA branches from vdd, so they are
+* written apart and taken off the supply current. The OTA inputs float near vdd while off, and the
+* phase edges can lift them above it.
+let ref_branches = abs(@m.xtb.xref.xdiode.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtb.xref.xsource.msky130_fd_pr__pfet_01v8[id])
+let isup = -i(vsup) - ref_branches
+let ota_inp = v(xtb.xdut.inp)
+let ota_inn = v(xtb.xdut.inn)
+let outp = v(outp)
+let outn = v(outn)
+let col = v(col)
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown_wave.txt outp outn col ota_inp ota_inn isup ref_branches
 .endc
 .end

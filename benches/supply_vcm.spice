@@ -17,35 +17,30 @@ vsl slevel 0 pwl(0 {fd_reset} 150n {fd_reset} 151n {fd_reset - fd_full})
 xtb vdd vpix en gsel0 gsel1 rlevel slevel col outp outn channel_tb
 
 .control
+* benches/measure.tcl reads each run's output at the ADC edge (396 ns) against the nominal run's.
+set wr_singlescale
+set wr_vecnames
+
 * NOMINAL RUN
 save v(outp) v(outn)
 tran 0.1n 400n
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
-meas tran nominal_out_v find vd at=396n
-meas tran nominal_cm_v find vc at=396n
-setplot const
-let nominal_out = tran1.nominal_out_v
+wrdata supply_vcm_nominal.txt vd vc
 
 * VCM 50 MV LOW
 alter v.xtb.vvcm dc = 0.85
 tran 0.1n 400n
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
-meas tran vcm_low_out_v find vd at=396n
-meas tran vcm_low_cm_v find vc at=396n
-let vcm_low_fs_mv = (vcm_low_out_v - nominal_out) * 1e3
-print vcm_low_fs_mv
+wrdata supply_vcm_vcm_low.txt vd vc
 
 * VCM 50 MV HIGH
 alter v.xtb.vvcm dc = 0.95
 tran 0.1n 400n
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
-meas tran vcm_high_out_v find vd at=396n
-meas tran vcm_high_cm_v find vc at=396n
-let vcm_high_fs_mv = (vcm_high_out_v - nominal_out) * 1e3
-print vcm_high_fs_mv
+wrdata supply_vcm_vcm_high.txt vd vc
 
 * SUPPLY STEP IN SAMPLING
 * 60 ns into cycle 1, while CR holds the reset level and CS tracks the signal.
@@ -55,9 +50,8 @@ reset
 alter v.xtb.vvcm dc = 0.9
 tran 0.1n 400n
 let vd = v(outp) - v(outn)
-meas tran step_sample_out_v find vd at=396n
-let step_sample_mv = (step_sample_out_v - nominal_out) * 1e3
-print step_sample_mv
+let vc = (v(outp) + v(outn)) / 2
+wrdata supply_vcm_step_sample.txt vd vc
 
 * SUPPLY STEP IN AMPLIFY
 alterparam step_at=349n
@@ -65,8 +59,7 @@ reset
 alter v.xtb.vvcm dc = 0.9
 tran 0.1n 400n
 let vd = v(outp) - v(outn)
-meas tran step_amp_out_v find vd at=396n
-let step_amp_mv = (step_amp_out_v - nominal_out) * 1e3
-print step_amp_mv
+let vc = (v(outp) + v(outn)) / 2
+wrdata supply_vcm_step_amp.txt vd vc
 .endc
 .end
