@@ -88,6 +88,9 @@ The benches' decks print no figures of their own. Each writes the vectors that i
 | CDS errors | full-scale error against the gain times the CDS input, with 1 V of output as full scale, the output CM against 0.9 V, and a small step's gain error read against the dark cycle before it |
 | gate stress | largest simulated point of each gate-to-terminal voltage over the full-scale and dark cycles |
 | block gains | gain in dB between two complex differences of one AC point, and the droop of each full-scale swing against mid-swing |
+| power-down | trapezoidal means and simulated extremes over cycle 1 with `en` low (the supply current without the bench reference's own branches), and the first two conversions after `en` rises against gain 2 times the column CDS |
+| wake-up | from `en` rising to the ADC edge of the first of those two conversions within 2 %FS, left out when neither is |
+| over-range, `vcm` and supply step | readings at the ADC edge against gain 2 times the column CDS or against the nominal run, and the memory of an overload as the change of the channel's own error between the full-scale cycles around it |
 
 A measurement that cannot complete (a missing, empty or garbled file, a NaN, no band or unity crossing, an output that never settles) exits non-zero with a message and prints no figure, so the row fails. tests/test_measure.tcl checks every procedure against known answers and bad inputs, and `make test` runs it before the sign-off. A test that fails and cannot be fixed is listed in tests/misses.txt with its reason. The runner reports such a miss and fails on any failure that is not listed, and on a listed miss that passes.
 

@@ -10,6 +10,8 @@ WRAC is specified with `en` high, `vcm` at 0.9 V, a pixel inside full scale and 
 
 Every figure comes from `signoff sim signoff/wrac.toml BENCH --corner CORNER --out build/sim/BENCH_CORNER -j 1 --samples 0` at commit 25e0f79, at tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The OTA core (`wrac_cmff`, `wrac_out`) ran as its extracted layout with capacitance only, and the sampler and bias tree ran as schematics. All runs are at gain 2 with the pixel reset at 1.4 V and no mismatch.
 
+The decks have since moved their measurements into benches/measure.tcl. The tt figures were run again after that move and are unchanged at the precision of the results table below. ss_hot and ff_hot were not run again.
+
 ## Power-down
 
 With `en` low and the phases still running, the channel draws 6 to 12 uA from `vdd`. Every bias branch is off, so we take this to be the switching current of the sampler's phase inverters. The bench reference keeps drawing its own two 10 uA branches, which the bench measures and takes off the supply current.

@@ -25,3 +25,36 @@ The planted Miller fault (tests/faults/miller_wrong_side.patch) was applied to a
 ## Settling that never ends
 
 The band is taken around the value at the final instant, so every record crosses it at the latest just before that instant. An output that is still moving (a ramp or a sustained oscillation) would otherwise read close to the whole window as its settling time. The script fails the measurement when the output is inside the band at no simulated point before the final instant. The closest case met so far is `settle_fast` at ff_hot (46.3 ns of a 47 ns window), which still has seven simulated points inside the band before the final instant.
+
+## Power-down, over-range and supply benches
+
+The three benches recorded in "Power-down and inputs off their values" (`powerdown`, `overrange`, `supply_vcm`) were the last to compute figures in the deck. They now take them from the script too, with their stimulus and run lengths unchanged. The power-down deck writes the outputs, the column, the OTA inputs, the supply current and the bench reference's branches. The over-range deck writes the outputs and the column, and the `vcm` and supply deck writes the differential and common-mode output of each of its five runs.
+
+We ran each bench at tt before the move (commit 8b07a5e) and after it, with `signoff sim signoff/wrac.toml BENCH --corner tt --out build/sim/NAME -j 1 --samples 0`, the extracted OTA core and the schematic sampler and bias tree. All 49 figures keep their names and order. The other 34 (the point readings, the extremes, `off_ref_a` and `wake_ns`) are identical to the 7 significant digits that `meas` printed. These 15 changed:
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| `powerdown` | `off_isup_a` | 7.196834e-06 | 7.196837e-06 |
+| | `off_supply_ua` | 7.196834 | 7.196837 |
+| | `off_outp_v` | 1.454648 | 1.454650 |
+| | `off_outn_v` | 1.456243 | 1.456245 |
+| | `off_out_ripple_mv` | 218.582 | 218.5813 |
+| | `first_err_pct_fs` | 2.0196 | 2.019677 |
+| | `second_err_pct_fs` | 0.4321 | 0.431989 |
+| `overrange` | `over_ideal_v` | 1.6328362 | 1.6328366 |
+| | `before_err_pct_fs` | 0.49734 | 0.497267 |
+| | `after_err_pct_fs` | 0.46074 | 0.460734 |
+| | `memory_mv` | 0.366 | 0.365338 |
+| `supply_vcm` | `vcm_low_fs_mv` | -0.363 | -0.363702 |
+| | `vcm_high_fs_mv` | 0.142 | 0.141273 |
+| | `step_sample_mv` | -0.016 | -0.016546 |
+| | `step_amp_mv` | -0.263 | -0.263466 |
+
+Several of these differ by more than the last printed digit. Both causes lie in the old decks:
+
+- The eleven figures computed from other readings used `meas` results, which ngspice rounds to 7 significant digits. A difference of two outputs near 1 V was therefore quantized to 1 uV, which is 0.001 mV in `memory_mv` and the `supply_vcm` figures and 1e-4 %FS in the errors. With the script's readings rounded to 7 significant digits, the old formulas give every one of the eleven old figures exactly.
+- The three means differ because `meas avg` left out the simulated point at 200 ns. Its results match, to all printed digits, a trapezoidal mean that starts at the next point (200.0059 ns) and is divided by the span it covers. Leaving out those 5.9 ps moves the means by 2 uV (outputs) and 3.5 pA (supply current). The script takes the whole window with both ends interpolated, as it does for the settle bench's power.
+
+None of the changes shows at the precision of the results table in "Power-down and inputs off their values". Only tt was run again after the move, not ss_hot or ff_hot.
+
+`wake_ns` is still left out when neither conversion after `en` rises is within 2 %FS, as in the old deck. The script then says so on its error output and prints the other figures, so a row that judged the wake-up time would find no figure and fail.
