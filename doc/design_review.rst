@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan added cases 11 and 12. Cases 13 and 14 were found later, in the first simulations of the blocks, and changed the sampler and the OTA, so they are kept here with the same columns. A review of the first complete channel, its netlists, waveforms and a few cases of its own, gave cases 15 to 20, and a second review of the two new sampling schemes that it admitted gave cases 21 to 25. Case 26 is a scheme that the review rejected.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan added cases 11 and 12. Cases 13 and 14 were found later, in the first simulations of the blocks, and changed the sampler and the OTA, so they are kept here with the same columns. A review of the first complete channel, its netlists, waveforms and a few cases of its own, gave cases 15 to 20, and a second review of the two new sampling schemes that it admitted gave cases 21 to 25. Case 26 is a scheme that the review rejected. Cases 27 and 28 were found by the power-down bench, which runs the channel with ``en`` low.
 
 Figures in the last column come from the sign-off run named under "Results" in the README, with the extracted OTA core and the schematic sampler and bias tree, at the typical corner unless a corner is named.
 
@@ -144,3 +144,13 @@ Figures in the last column come from the sign-off run named under "Results" in t
      - rejected
      - Not built. V* follows the supply one to one through loop B, so two clamps 40 ns apart put C / CF times the supply change between them at the output, about 25 mV for the 50 mV tone. A quiet replica of V* would be a different thing.
      - none
+   * - 27
+     - With ``en`` low and the phases still running, the outputs float near 1.5 V, the CF output plates move to them at every ``p_amp`` edge and lift the OTA inputs above ``vdd`` on their weak pull-ups: 2.14 V at tt and 2.36 V at ff_hot, across the oxide of the reset switches, whose gates are at 0 V in ``p_amp``.
+     - serious
+     - The timing generator must hold every phase low while ``en`` is low (datasheet, "Requirements on the surroundings"). No circuit fix was tried, because the sampler has no ``en`` pin to hold its switches open.
+     - ``powerdown`` (off_input_max_v)
+   * - 28
+     - The first conversion after ``en`` rises is wrong (31.5 %FS at ss_hot), since the reset phase of that conversion ends 96 ns after ``en`` and start-up takes up to 176 ns.
+     - minor
+     - The first conversion after ``en`` rises is discarded (datasheet, "Power-down and bad inputs"). The second is within 0.55 %FS at every corner run.
+     - ``powerdown`` (first_err_pct_fs, second_err_pct_fs), ``startup``
