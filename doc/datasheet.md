@@ -47,10 +47,13 @@ The channel meets its rows only with the following drive, and every testbench us
 | `vcm` source | at most 50 ohm, with at most 1 nF of decoupling | 50 ohm and 1 nF |
 | `iref` | 10 uA sourced into the pin, compliance up to at least 1.2 V | PMOS mirror from `vdd`, 4/2 um |
 | ADC load | 2 pF per side | four 0.5 pF MIM units per side |
+| phases while `en` is low | every phase held low | phases run on in the `powerdown` bench, which shows why they must not |
 
 The column must settle a falling step of 0.5 V on about 3.1 pF (line, bank and strays) to 0.05% within the 36 ns of `p_shs`. A typical 10 to 20 uA pixel bias slews too slowly for this, which is why the column current and the follower gm are requirements on the pixel. The follower's Vgs limit keeps `col` above 0.35 V for a full-scale signal at the lowest reset level of the floating diffusion (1.2 V). Below 0.35 V the signal bank's bottom plate is pulled under `vss` when the top plates are joined to the OTA.
 
 Each clamp draws a signal-dependent charge from `vcm` (up to about 1 pC at gain 2 after a dark pixel). A source with more resistance, or a large decoupling capacitor behind a slow source, leaves part of that charge as an error in the next sample, which shows as a ghost of the previous pixel.
+
+While `en` is low the outputs are not driven, and a `p_amp` edge lifts the OTA inputs above `vdd` through the CF output plates (2.36 V at ff_hot in the `powerdown` bench). The phases must therefore stay low while the channel is off, since the reset switches' gates would otherwise see more than their 1.98 V rating.
 
 ## Changes from the 65 nm video PGA
 
@@ -69,6 +72,15 @@ The OTA keeps the topology of "A 65nm, Low Voltage, Fully Differential, SC Progr
 The `p_top` phase is new in WRAC. The pfet_01v8 inputs have a threshold near 1 V, so the OTA input common mode V* = vdd - Vsg lies far from `vcm` and moves with process, supply and temperature. Joining the top plates to the OTA while it is still in reset lets the reset loop, not CF, supply the charge that moves them from `vcm` to V*, and the output common mode then returns to the `vcm` stored on CF. Since that charge is taken while the bottom plates float, the sample is held on the bottom nodes. The column switches and the crowbar are therefore bootstrapped NMOS devices, whose channel charge does not follow the column level and which put no supply-tied junction or gate on the bottom nodes, and a deselected bank unit is parked on `vcm`.
 
 We kept `p_top` in reset and took every supply-tied part off the bottom nodes rather than return to classic bottom-plate sampling, where the tops would be joined only after `p_rst` opens. That scheme was built and run too (note "Bottom-plate sampling restored"). Its common-mode kick of (Cb' + Ctp)(V* - vcm) / CF needed a switched capacitor driven from a replica of V*, and it still left 48.4 mV of output CM error against the 50 mV row and 347.6 uV of noise against 350 uV, where the bootstrapped scheme leaves 36.9 mV and 338.9 uV. Clamping the top plates to the OTA's own reset level V* instead of `vcm` was rejected without a build. V* follows the supply one to one through loop B, so the two clamps, 40 ns apart, would put C / CF times the supply change between them at the output (about 25 mV for the 50 mV tone).
+
+## Power-down and bad inputs
+
+The benches `powerdown`, `overrange` and `supply_vcm` run the channel with `en` low, with an over-range pixel, with `vcm` 50 mV off 0.9 V and with a 100 mV supply step. Their figures are behaviour, not limits, and doc/bad-inputs.md records them at tt, ss_hot and ff_hot with the run that made them. In short:
+
+- With `en` low the channel draws 6 to 12 uA (the phase inverters), and the outputs float at 1.3 to 1.6 V. The first conversion after `en` rises must be discarded (up to 31.5 %FS off at ss_hot), and the second is right within 0.55 %FS.
+- `vcm` at 0.85 or 0.95 V moves the output common mode with it (47 to 48 mV for 50 mV) and the full-scale differential output by less than 0.6 mV.
+- A floating-diffusion step of 0.7 V (full scale is 0.45 V) clips only at ss_hot, where `outp` reaches the supply, and the next in-range conversion differs by at most 1.0 mV from the same conversion before the overload.
+- A 100 mV supply step in the sampling or the amplify phase moves the output read at the ADC edge by at most 0.9 mV.
 
 ## Layout
 
