@@ -82,6 +82,60 @@ The benches `powerdown`, `overrange` and `supply_vcm` run the channel with `en` 
 - A floating-diffusion step of 0.7 V (full scale is 0.45 V) clips only at ss_hot, where `outp` reaches the supply, and the next in-range conversion differs by at most 1.0 mV from the same conversion before the overload.
 - A 100 mV supply step in the sampling or the amplify phase moves the output read at the ADC edge by at most 0.9 mV.
 
+## Real-number model
+
+model/wrac.sv is a real-number SystemVerilog model of the whole channel for the chip's simulations and for records too long for transistors. It has the channel's pins: the phases, `gsel0`, `gsel1` and `en` as logic, `col`, `vcm` and `vdd` as real inputs, and `outp`, `outn` as real outputs. It reads its parameters from a file written for one corner (`+wrac_params=FILE`, default wrac_params.txt) and stops with an error if the file is missing, if a line is garbled, or if a name is missing, unknown or repeated. `+wrac_noise=0` turns the noise draw off and `+wrac_seed=N` sets its seed. Icarus Verilog (`iverilog -g2012`) and Verilator (`--binary`) both run it.
+
+### Equations
+
+The clamps open on the falling edges of `p_shr_e` and `p_shs_e`, so each bank holds vcm - col of that instant:
+
+    Vr = vcm - col at p_shr_e falling,   Vs = vcm - col at p_shs_e falling
+
+On the rising edge of `p_amp` the banks' difference, with the sampling network's gain and offset, sets the output that the loop aims at, and the cycle's noise is drawn once:
+
+    d  = ks (Vr - Vs) + qs
+    VT = -(C / CF) d + n,   n ~ N(0, sigma)
+    sigma^2 = 2 k T C / CF^2 + (sigma_ota beta(2) / beta)^2
+
+C is the selected bank (one, two or four units for gains 0.5, 1 and 2) and CF is two units. In the amplify phase the OTA sees the feedback factor times the distance to the target, through a dominant pole with the slew limit on its rate, then the second pole and the nulling zero:
+
+    beta = CF / (C + CF + Cin)
+    dx/dt = clamp(2 pi fu / A0 (A0 beta (VT - Vd) - x), -SR, +SR)
+    dVd/dt = 2 pi fp2 (x + (dx/dt) / (2 pi fz) - Vd)
+
+so the output settles to A0 beta / (1 + A0 beta) of VT. The output common mode sits at V* in reset and moves to `vcm` with loop B's time constant in the amplify phase, and the supply reaches both outputs through two coefficients:
+
+    Vc = V* (reset),   dVc/dt = (vcm - Vc) / tau_cm (amplify)
+    outp, outn = Vc + kc (vdd - vdd_nom) +- (Vd + kd (vdd - vdd_nom)) / 2
+
+With `en` low both outputs are 0 V and the state is cleared. The model integrates in 10 ps steps.
+
+### Parameters and where they come from
+
+The `model` bench (benches/model.tcl, a command bench of signoff/wrac.toml) takes every parameter from the channel at the corner that it runs, with the corner's models and the same netlists as the other benches (the OTA core extracted), and writes them to wrac_params.txt in its run folder.
+
+| Parameter | Symbol | Source |
+|---|---|---|
+| `vdd_nom`, `temp_c` | vdd_nom, T | the corner |
+| `unit_cap` | C / units | admittance of one bank unit at 1 MHz (benches/model_params.spice) |
+| `a0` | A0 | reset-phase differential loop gain by double injection at the o1 nodes, from its low-frequency end (gain and dominant pole from the first point and the first point 10% lower) |
+| `in_cap` | Cin | amplify-phase loop gain at gain 2 over A0 gives beta, and beta gives Cin |
+| `unity_hz` | fu | A0 times the amplify-phase loop's dominant pole |
+| `pole2_hz`, `zero_hz` | fp2, fz | least-squares fit of the amplify-phase loop's magnitude and phase within a factor of 4 of crossover (a negative zero lies in the right half plane) |
+| `slew` | SR | steepest differential output edge of a half-scale step at gain 2 (benches/model_transfer.spice) |
+| `cm_tau` | tau_cm | 1 / (2 pi f) at the crossover of loop B in the amplify phase, by double injection at `x1` |
+| `reset_cm` | V* | input common mode of the operating point in reset |
+| `sample_gain`, `sample_offset` | ks, qs | a dark cycle and a half-scale cycle at gain 2: the held difference (output at the ADC edge over the closed-loop gain) against vcm - col at the clamp edges |
+| `noise_ota` | sigma_ota | reset-phase held noise and amplify-phase noise of benches/noise.spice at the corner's temperature, without the banks' kT/C, which the model adds itself |
+| `supply_diff`, `supply_cm` | kd, kc | ac transfer from `vdd` to the differential and common-mode output at 1 MHz in the amplify phase, without mismatch |
+
+The measurements live in benches/model_measure.tcl and are tested with known answers by tests/test_model_measure.tcl. The model itself is tested by tests/model_tb.sv through tests/test_model.tcl: ideal parameters give exactly G (Vreset - Vsignal) at each gain for full-scale and 4 mV inputs, A0 = 1000 gives the expected gain error, a slew-limited step ramps at the set rate, `en` low holds the outputs at ground, a supply step reaches the output through kd, and every kind of bad parameter file stops the run.
+
+### Agreement with the transistors
+
+The bench then runs the transistor settle deck (benches/settle.spice), replays its recorded pins (`col`, `vcm`, `vdd`, `en`, the gain pins and the phases) into the model through model/replay_tb.sv with the noise off, and prints `error_mv`, the difference of the two differential outputs 80 ns after the amplify edge.
+
 ## Layout
 
 The OTA core is drawn by two Magic Tcl scripts (layout/wrac_cmff.tcl, layout/wrac_out.tcl) from the kit's device generators, extracted with capacitance only, and simulated in the channel in place of its schematic. `make layout` draws both cells into build/ and extracts them. The sampler and the bias tree are simulated as schematics with estimated wire loads.
