@@ -13,7 +13,7 @@ set seed 1
 
 # BUILD
 set binary [file join $runs frame_tb.vvp]
-if {[catch {exec iverilog -g2012 -o $binary [file join $root model wrac.sv] [file join $root model frame_tb.sv] 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -I [file join $root model] -o $binary [file join $root model wrac.sv] [file join $root model frame_tb.sv] 2>@1} message]} {
     fail "iverilog: $message"
 }
 

@@ -13,11 +13,15 @@ module frame_tb;
 
   wrac dut (.*);
 
+  `include "conversion.svh"
+
   initial begin
     string record;
     int    sink, points;
-    real   gains [3] = '{2.0, 1.0, 0.5};
+    real   gains [3];
     real   span, input_level;
+
+    gains = '{2.0, 1.0, 0.5};
 
     if (!$value$plusargs("record=%s", record)) $fatal(1, "frame_tb: no +record= file");
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "frame_tb: no +vdd= supply");
@@ -33,25 +37,11 @@ module frame_tb;
       for (int point = 0; point < points; point++) begin
         input_level = span * point / (points - 1);
 
-        // PHASES OF ONE CONVERSION
-        col = RESET_LEVEL;
-        p_rst = 1'b1;
-        #2 p_shr_e = 1'b1; p_shr = 1'b1;
-        #36 p_shr_e = 1'b0;
-        #2 p_shr = 1'b0;
-        #2 col = RESET_LEVEL - input_level;
-        #2 p_shs_e = 1'b1; p_shs = 1'b1;
-        #34 p_shs_e = 1'b0;
-        #2 p_shs = 1'b0;
-        #2 p_top = 1'b1;
-        #15 p_rst = 1'b0;
-        #3 p_amp = 1'b1;
+        convert(RESET_LEVEL, RESET_LEVEL - input_level);
 
         // The ADC samples 96 ns after the amplify edge.
         #96 $fwrite(sink, "%.1f %.9f %.9f\n", gains[k], input_level, outp - outn);
-        #2 p_amp = 1'b0;
-        p_top = 1'b0;
-        #2;
+        #2 end_cycle();
       end
     end
     $fclose(sink);

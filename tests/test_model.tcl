@@ -7,7 +7,7 @@ set work [file join $root build tests model]
 file mkdir $work
 
 # BUILD
-if {[catch {exec iverilog -g2012 -o [file join $work model_tb.vvp] \
+if {[catch {exec iverilog -g2012 -I [file join $root model] -o [file join $work model_tb.vvp] \
         [file join $root model wrac.sv] [file join $root tests model_tb.sv] 2>@1} message]} {
     puts stderr "iverilog: $message"
     exit 1
