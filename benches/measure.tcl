@@ -172,9 +172,8 @@ proc measure::line {in_a out_a in_b out_b} {
 
 # LOOP GAIN
 # Middlebrook's double injection: tv and ti are the voltage and current injection ratios, and the
-# loop gain is T = (tv ti - 1) / (tv + ti + 2). Returns the phase margin, the DC gain and the
-# unity-gain frequency.
-proc measure::loop_margin {freqs tv_re tv_im ti_re ti_im} {
+# loop gain is T = (tv ti - 1) / (tv + ti + 2). Returns its magnitude and its phase in degrees.
+proc measure::loop_gain {freqs tv_re tv_im ti_re ti_im} {
     check_scale $freqs
     set magnitude {}
     set phase {}
@@ -202,6 +201,12 @@ proc measure::loop_margin {freqs tv_re tv_im ti_re ti_im} {
         }
         lappend phase [expr {$unwrapped * 180 / $pi}]
     }
+    return [list $magnitude $phase]
+}
+
+# Returns the phase margin, the DC gain and the unity-gain frequency.
+proc measure::loop_margin {freqs tv_re tv_im ti_re ti_im} {
+    lassign [loop_gain $freqs $tv_re $tv_im $ti_re $ti_im] magnitude phase
 
     set unity {}
     set count [llength $freqs]
@@ -389,10 +394,10 @@ proc measure::bench::loop {files} {
     }
     set figures {}
     foreach {reset amplify} $files {
-        lassign [measure::loop_margin {*}[measure::read_table $reset {frequency tv tv ti ti}]] margin dc_gain
-        lappend figures pm_deg $margin dc_gain_db $dc_gain
-        lassign [measure::loop_margin {*}[measure::read_table $amplify {frequency tv tv ti ti}]] margin
-        lappend figures pm_deg $margin
+        lassign [measure::loop_margin {*}[measure::read_table $reset {frequency tv tv ti ti}]] margin dc_gain unity
+        lappend figures pm_deg $margin unity_mhz [expr {$unity / 1e6}] dc_gain_db $dc_gain
+        lassign [measure::loop_margin {*}[measure::read_table $amplify {frequency tv tv ti ti}]] margin - unity
+        lappend figures pm_deg $margin unity_mhz [expr {$unity / 1e6}]
     }
     return $figures
 }
@@ -709,13 +714,34 @@ proc measure::run {name files} {
     return [join $lines \n]
 }
 
+# LOOP GAIN CURVE
+# The datasheet's loop plot draws this table, so that the curve and the margin come from one formula.
+proc measure::loop_curve {files} {
+    set path [bench::single $files]
+    set columns [read_table $path {frequency tv tv ti ti}]
+    lassign [loop_gain {*}$columns] magnitude phase
+    set lines [list "frequency magnitude phase_deg"]
+    foreach freq [lindex $columns 0] gain $magnitude degrees $phase {
+        if {![finite $gain] || ![finite $degrees]} {
+            fail "$path: the loop gain at $freq Hz is not a finite number"
+        }
+        lappend lines [format "%.10e %.10e %.10e" $freq $gain $degrees]
+    }
+    return [join $lines \n]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] < 1} {
-        puts stderr "usage: tclsh benches/measure.tcl NAME \[FILE ...\]"
+        puts stderr "usage: tclsh benches/measure.tcl NAME \[FILE ...\] | loop_curve FILE"
         exit 2
     }
     set name [lindex $::argv 0]
-    if {[catch {measure::run $name [lrange $::argv 1 end]} result]} {
+    if {$name eq "loop_curve"} {
+        set command [list measure::loop_curve [lrange $::argv 1 end]]
+    } else {
+        set command [list measure::run $name [lrange $::argv 1 end]]
+    }
+    if {[catch $command result]} {
         puts stderr "measure $name: $result"
         exit 1
     }

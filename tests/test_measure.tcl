@@ -411,9 +411,75 @@ test loop-1.7 {loop bench: reset and amplify pairs, DC gain from the reset phase
     }
     lassign [poles_margin 1000 {1e4 20e6}] - reset_margin
     lassign [poles_margin 300 {1e4 40e6}] - amplify_margin
-    list $status $names [near [lindex $values 1] $reset_margin 0.5] [near [lindex $values 5] $amplify_margin 0.5] \
-        [near [lindex $values 7] $amplify_margin 0.5] [near [lindex $values 9] [expr {20 * log10([magnitude [poles_gain 300 {1e4 40e6} 1e3]])}] 1e-6]
-} -result {0 {pm_deg dc_gain_db pm_deg pm_deg dc_gain_db pm_deg} ok ok ok ok}
+    list $status $names [near [lindex $values 1] $reset_margin 0.5] [near [lindex $values 7] $amplify_margin 0.5] \
+        [near [lindex $values 11] $amplify_margin 0.5] [near [lindex $values 15] [expr {20 * log10([magnitude [poles_gain 300 {1e4 40e6} 1e3]])}] 1e-6]
+} -result {0 {pm_deg unity_mhz dc_gain_db pm_deg unity_mhz pm_deg unity_mhz dc_gain_db pm_deg unity_mhz} ok ok ok ok}
+
+# The two loops cross over at about 10 and 2.9 MHz, and are passed in both orders.
+test loop-1.9 {loop bench: crossover in MHz beside each margin} -body {
+    set first [loop_file loop_fast.txt 1000 {1e4 20e6}]
+    set second [loop_file loop_slow.txt 300 {1e4 40e6}]
+    lassign [poles_margin 1000 {1e4 20e6}] fast_unity
+    lassign [poles_margin 300 {1e4 40e6}] slow_unity
+    lassign [run_measure loop $first $second $second $first] status output
+    set found {}
+    foreach {name value} [figures $output] {
+        if {$name eq "unity_mhz"} {
+            lappend found $value
+        }
+    }
+    set result [list $status [llength $found]]
+    foreach value $found expected [list $fast_unity $slow_unity $slow_unity $fast_unity] {
+        lappend result [near [expr {$value * 1e6 / $expected}] 1 0.01]
+    }
+    set result
+} -result {0 4 ok ok ok ok}
+
+# LOOP GAIN CURVE
+proc curve_points {output} {
+    set lines [split $output \n]
+    set points {}
+    foreach line [lrange $lines 1 end] {
+        lappend points [regexp -all -inline {\S+} $line]
+    }
+    return [list [lindex $lines 0] $points]
+}
+
+proc poles_phase {poles f} {
+    set lag 0.0
+    foreach pole $poles {
+        set lag [expr {$lag + atan($f / $pole) * 180 / $::pi}]
+    }
+    return [expr {-$lag}]
+}
+
+# Three poles take the phase past -180 deg, which the curve must keep unwrapped. Below a loop gain
+# of 1e-6 the twelve digits of the table limit the phase, so those points are not compared.
+test loop-curve-1.1 {loop gain curve: magnitude and unwrapped phase of a known loop} -body {
+    set poles {1e4 3e6 3e6}
+    lassign [run_measure loop_curve [loop_file curve.txt 1000 $poles]] status output
+    lassign [curve_points $output] header points
+    set worst_gain 0.0
+    set worst_phase 0.0
+    foreach point $points {
+        lassign $point f gain degrees
+        set expected [magnitude [poles_gain 1000 $poles $f]]
+        if {$expected < 1e-6} {
+            continue
+        }
+        set worst_gain [expr {max($worst_gain, abs($gain / $expected - 1))}]
+        set worst_phase [expr {max($worst_phase, abs($degrees - [poles_phase $poles $f]))}]
+    }
+    list $status $header [llength $points] [lindex $points end 2] [near $worst_gain 0 1e-6] [near $worst_phase 0 1e-6]
+} -match glob -result {0 {frequency magnitude phase_deg} 141 -2.* ok ok}
+
+test loop-curve-1.2 {loop gain curve: a missing file, a garbled file or two files fail} -body {
+    set good [loop_file curve_good.txt 1000 {1e4 20e6}]
+    list [refused [run_measure loop_curve [file join $::scratch none.txt]] {*no such file*}] \
+        [refused [run_measure loop_curve [file join $cases settle_truncated.txt]] {*columns are*}] \
+        [refused [run_measure loop_curve $good $good] {*expected 1*}] \
+        [refused [run_measure loop_curve] {*expected 1*}]
+} -result {refused refused refused refused}
 
 test loop-1.8 {an odd number of loop files fails} -body {
     refused [run_measure loop [loop_file loop_odd.txt 1000 {1e4 20e6}]] {*pairs*}

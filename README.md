@@ -81,7 +81,7 @@ The benches' decks print no figures of their own. Each writes the vectors that i
 | settling | last crossing of a band of 0.1% of the value at the final instant, with the output inside the band at a simulated point before that instant |
 | power | trapezoidal mean of the supply power over the window |
 | gain and offset | line through two CDS points, with the gain error taken against the bench's nominal gain of 2 |
-| phase margin | loop gain from Middlebrook's double injection, T = (tv ti - 1) / (tv + ti + 2), read at its first falling unity crossing with the phase unwrapped from the low-frequency end (a loop with positive feedback at low frequency reads -180 deg) |
+| phase margin and crossover | loop gain from Middlebrook's double injection, T = (tv ti - 1) / (tv + ti + 2), read at its first falling unity crossing with the phase unwrapped from the low-frequency end (a loop with positive feedback at low frequency reads -180 deg) |
 | supply rejection | error at the tone's worst phase from two readings 72 degrees apart, one pair a gain |
 | noise | sampled kT/C of both banks through CF, added in power to the two .noise integrals |
 | start-up | later of the last crossings of the output CM's 5 mV band and the supply current's 2% band, from `en` rising or the start of the supply ramp (a final current under 0.5 mA reads 1e6 ns) |
@@ -91,6 +91,8 @@ The benches' decks print no figures of their own. Each writes the vectors that i
 | power-down | trapezoidal means and simulated extremes over cycle 1 with `en` low (the supply current without the bench reference's own branches), and the first two conversions after `en` rises against gain 2 times the column CDS |
 | wake-up | from `en` rising to the ADC edge of the first of those two conversions within 2 %FS, left out when neither is |
 | over-range, `vcm` and supply step | readings at the ADC edge against gain 2 times the column CDS or against the nominal run, and the memory of an overload as the change of the channel's own error between the full-scale cycles around it |
+
+The datasheet's loop plot draws the same loop gain, which `tclsh benches/measure.tcl loop_curve FILE` prints for one loop file as frequency, magnitude and unwrapped phase.
 
 A measurement that cannot complete (a missing, empty or garbled file, a NaN, no band or unity crossing, an output that never settles) exits non-zero with a message and prints no figure, so the row fails. tests/test_measure.tcl checks every procedure against known answers and bad inputs, and `make test` runs it before the sign-off. A test that fails and cannot be fixed is listed in tests/misses.txt with its reason. The runner reports such a miss and fails on any failure that is not listed, and on a listed miss that passes.
 
