@@ -202,17 +202,20 @@ class Netlists(unittest.TestCase):
             plots.netlist_kind(self.root / "missing.spice", "block", self.root)
 
 
-def cmsweep_log(offsets_mv, error_scale=1):
-    return "".join(f"out_cm              =  {0.9 + offset / 1e3:.6e}\nvocm_err_mv = {abs(offset) * error_scale:.10e}\n"
-                   for offset in offsets_mv)
+# The deck prints out_cm into run.log, and the measurement script prints vocm_err_mv into post.log.
+def write_cmsweep_logs(folder, offsets_mv, error_scale=1):
+    folder = pathlib.Path(folder)
+    (folder / "run.log").write_text("".join(f"out_cm              =  {0.9 + offset / 1e3:.6e}\n"
+                                            for offset in offsets_mv))
+    (folder / "post.log").write_text("".join(f"vocm_err_mv = {abs(offset) * error_scale:.10e}\n"
+                                             for offset in offsets_mv))
 
 
 class CmsweepOffsets(unittest.TestCase):
     def test_signed_offsets(self):
         with tempfile.TemporaryDirectory() as folder:
-            log = pathlib.Path(folder) / "run.log"
-            log.write_text(cmsweep_log([-12.5, 3, 0, 7, -1, 2, 30, -30, 4]))
-            offsets = plots.cmsweep_offsets(log)
+            write_cmsweep_logs(folder, [-12.5, 3, 0, 7, -1, 2, 30, -30, 4])
+            offsets = plots.cmsweep_offsets(pathlib.Path(folder))
             self.assertEqual(len(offsets), 9)
             self.assertAlmostEqual(offsets[0], -12.5, delta=1e-6)
             self.assertAlmostEqual(offsets[6], 30, delta=1e-6)
@@ -296,13 +299,16 @@ class Plots(unittest.TestCase):
     def test_cmsweep(self):
         for corner in plots.CORNERS:
             folder = self.corner("cmsweep", corner)
-            (folder / "run.log").write_text(cmsweep_log(range(-4, 5)))
+            write_cmsweep_logs(folder, range(-4, 5))
         target = pathlib.Path(self.folder.name) / "cmsweep.png"
         self.check_png(["cmsweep", str(self.run), str(target)], target)
 
-        for text in (cmsweep_log(range(8)), cmsweep_log(range(9), error_scale=2)):
-            (folder / "run.log").write_text(text)
+        for offsets, scale in ((range(8), 1), (range(9), 2)):
+            write_cmsweep_logs(folder, offsets, scale)
             self.check_fails(["cmsweep", str(self.run), str(target)])
+        write_cmsweep_logs(folder, range(-4, 5))
+        (folder / "post.log").unlink()
+        self.check_fails(["cmsweep", str(self.run), str(target)])
 
     def test_missing_run_fails(self):
         target = pathlib.Path(self.folder.name) / "none.png"

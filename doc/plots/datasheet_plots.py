@@ -345,18 +345,19 @@ def plot_noise(run, corner, target):
     finish(figure, text, target)
 
 
-def cmsweep_offsets(log_path):
-    """Output common mode minus vcm of cycles 1 to 9, in mV, checked against the printed error."""
-    levels = printed_values(log_path, "out_cm")
-    errors = printed_values(log_path, "vocm_err_mv")
+def cmsweep_offsets(folder):
+    """Output common mode minus vcm of cycles 1 to 9, in mV, checked against the error that the
+    measurement script printed."""
+    levels = printed_values(folder / "run.log", "out_cm")
+    errors = printed_values(folder / "post.log", "vocm_err_mv")
     count = len(CMSWEEP_LEVELS)
     if len(levels) != count or len(errors) != count:
-        raise PlotError(f"{log_path}: {len(levels)} values of out_cm and {len(errors)} of vocm_err_mv, "
-                        f"expected {count} of each")
+        raise PlotError(f"{folder}: {len(levels)} values of out_cm in run.log and {len(errors)} of vocm_err_mv "
+                        f"in post.log, expected {count} of each")
     offsets = [(level - CMSWEEP_VCM) * 1e3 for level in levels]
     for offset, error in zip(offsets, errors):
         if abs(abs(offset) - error) > 1e-3:
-            raise PlotError(f"{log_path}: out_cm and vocm_err_mv disagree ({offset:.4f} and {error:.4f} mV)")
+            raise PlotError(f"{folder}: out_cm and vocm_err_mv disagree ({offset:.4f} and {error:.4f} mV)")
     return offsets
 
 
@@ -365,7 +366,7 @@ def plot_cmsweep(run, target):
     netlists = set()
     for corner in CORNERS:
         folder = run_folder(run, "cmsweep", corner)
-        offsets[corner] = cmsweep_offsets(folder / "run.log")
+        offsets[corner] = cmsweep_offsets(folder)
         netlists.add(netlist_text(folder))
     if len(netlists) != 1:
         raise PlotError("the corners of the cmsweep run used different netlists")
