@@ -48,11 +48,11 @@ frame: layout
 plots: layout
 	@mkdir -p $(PLOTS)
 	$(SIM) signoff/wrac.toml settle --corner ss_hot --out $(PLOTS)/settle_ss_hot -j 1
-	$(SIM) signoff/wrac.toml model --corner tt --out $(PLOTS)/model_tt -j 1
+	$(SIM) signoff/wrac.toml loop --corner tt --out $(PLOTS)/loop_tt -j 1
 	$(SIM) doc/plots/plots.toml noise_density --corner tt --at temp=85 --out $(PLOTS)/noise_tt_85 -j 1
 	$(SIM) signoff/wrac.toml cmsweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(PLOTS)/cmsweep -j 2
 	$(PYTHON) doc/plots/datasheet_plots.py settle $(PLOTS)/settle_ss_hot ss_hot doc/settle_ss_hot.png
-	$(PYTHON) doc/plots/datasheet_plots.py loop $(PLOTS)/model_tt tt doc/loop_tt.png
+	$(PYTHON) doc/plots/datasheet_plots.py loop $(PLOTS)/loop_tt tt doc/loop_tt.png
 	$(PYTHON) doc/plots/datasheet_plots.py noise $(PLOTS)/noise_tt_85 tt_temp_85.0 doc/noise_density_hot.png
 	$(PYTHON) doc/plots/datasheet_plots.py cmsweep $(PLOTS)/cmsweep doc/output_cm_sweep.png
 

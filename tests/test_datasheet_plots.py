@@ -1,4 +1,3 @@
-import cmath
 import contextlib
 import io
 import math
@@ -6,6 +5,7 @@ import pathlib
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc" / "plots"))
@@ -28,23 +28,14 @@ def schematic_cells(path):
 
 
 # SETTLING RECORD
-def settle_record(step=1.0, tau=8e-9, edge=300e-9, rising=True, bump=None, end=400e-9):
-    times = [index * 0.05e-9 for index in range(int(round(end / 0.05e-9)) + 1)]
+# A 1 V step with an 8 ns time constant at the amplify edge (300 ns), to 400 ns.
+def settle_record():
+    times = [index * 0.05e-9 for index in range(8001)]
     phase, diff = [], []
     for time in times:
-        level = min(max((time - edge) / 0.3e-9, 0), 1)
-        phase.append(1.8 * (level if rising else 1 - level))
-        value = step * (1 - math.exp(-(time - edge) / tau)) if time > edge else 0.0
-        if bump and bump[0] <= time <= bump[1]:
-            value += 5e-3 * step
-        diff.append(value)
+        phase.append(1.8 * min(max((time - 300e-9) / 0.3e-9, 0), 1))
+        diff.append(1 - math.exp(-(time - 300e-9) / 8e-9) if time > 300e-9 else 0.0)
     return times, diff, phase
-
-
-def expected_settling(step, tau):
-    read = plots.SETTLE_READ_NS * 1e-9
-    final = step * (1 - math.exp(-read / tau))
-    return -tau * math.log(1e-3 * abs(final) / abs(step) + math.exp(-read / tau))
 
 
 class ReadWrdata(unittest.TestCase):
@@ -74,100 +65,61 @@ class ReadWrdata(unittest.TestCase):
                 plots.read_wrdata(pathlib.Path(folder) / "missing.txt", 2)
 
 
-class Settling(unittest.TestCase):
-    def test_known_exponential(self):
-        for tau in (4e-9, 8e-9):
-            with self.subTest(tau=tau):
-                times, diff, phase = settle_record(tau=tau)
-                edge, final, settle = plots.settling(times, diff, phase, 1.8)
-                self.assertAlmostEqual(edge, 300e-9, delta=1e-15)
-                self.assertAlmostEqual(final, 1 - math.exp(-96 / (tau * 1e9)), delta=1e-6)
-                self.assertAlmostEqual(settle, expected_settling(1.0, tau), delta=0.05e-9)
-
-    def test_negative_step(self):
-        times, diff, phase = settle_record(step=-1.0)
-        self.assertAlmostEqual(plots.settling(times, diff, phase, 1.8)[2],
-                               expected_settling(-1.0, 8e-9), delta=0.05e-9)
-
-    def test_last_exit_from_the_band_counts(self):
-        settled = expected_settling(1.0, 8e-9)
-        times, diff, phase = settle_record(bump=(370e-9, 372e-9))
-        self.assertAlmostEqual(plots.settling(times, diff, phase, 1.8)[2], 72e-9, delta=0.1e-9)
-        times, diff, phase = settle_record(bump=(320e-9, 322e-9))
-        self.assertAlmostEqual(plots.settling(times, diff, phase, 1.8)[2], settled, delta=0.05e-9)
-
-    def test_bad_records_fail(self):
-        cases = {
-            "falling_edge": settle_record(rising=False),
-            "late_edge": settle_record(edge=310e-9),
-            "short_record": settle_record(end=390e-9),
-        }
-        for name, (times, diff, phase) in cases.items():
-            with self.subTest(name=name), self.assertRaises(PlotError):
-                plots.settling(times, diff, phase, 1.8)
-        times, diff, phase = settle_record()
-        with self.assertRaises(PlotError):
-            plots.settling(times, [0.0] * len(times), phase, 1.8)
-        with self.assertRaises(PlotError):
-            plots.settling(times, [1.0] * len(times), phase, 1.8)
-
-
 # LOOP GAIN
-def two_pole_loop(gain=1000.0, pole1=1e4, pole2=20e6, sign=1):
-    freqs = [10 ** (3 + index / 20) for index in range(141)]
-    mags, degrees = [], []
-    previous = 0.0
-    for freq in freqs:
-        value = sign * gain / ((1 + 1j * freq / pole1) * (1 + 1j * freq / pole2))
-        phase = math.degrees(cmath.phase(value))
-        while phase - previous > 180:
-            phase -= 360
-        while phase - previous < -180:
-            phase += 360
-        previous = phase
-        mags.append(abs(value))
-        degrees.append(phase)
-    return freqs, mags, degrees
+# A loop-bench file of 1000 over poles at 10 kHz and 20 MHz, with tv = ti = 2T + 1 so that the
+# double-injection formula returns T exactly.
+def write_loop_table(path, gain=1000.0, poles=(1e4, 20e6)):
+    with open(path, "w") as handle:
+        handle.write(" frequency tv tv ti ti\n")
+        for index in range(141):
+            freq = 10 ** (3 + index / 20)
+            value = gain
+            for pole in poles:
+                value /= 1 + 1j * freq / pole
+            injected = 2 * value + 1
+            handle.write(f" {freq:.12e} {injected.real:.12e} {injected.imag:.12e} "
+                         f"{injected.real:.12e} {injected.imag:.12e}\n")
 
 
-def exact_crossover(gain=1000.0, pole1=1e4, pole2=20e6):
-    low, high = pole1, 10 * gain * pole1
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if gain / abs((1 + 1j * middle / pole1) * (1 + 1j * middle / pole2)) > 1:
-            low = middle
-        else:
-            high = middle
-    return low
+# Gains 2, 1 and 0.5, reset then amplify phase, as the loop bench prints them.
+LOOP_MARGINS = (75.3, 92.8, 73.5, 92.2, 74.1, 91.7)
+LOOP_UNITIES = (78.2, 22.5, 74.3, 32.7, 76.4, 42.5)
 
 
-class PhaseMargin(unittest.TestCase):
-    def test_known_two_pole_loop(self):
-        for pole2 in (20e6, 5e6):
-            with self.subTest(pole2=pole2):
-                unity, margin = plots.phase_margin(*two_pole_loop(pole2=pole2))
-                crossover = exact_crossover(pole2=pole2)
-                expected = 180 - math.degrees(math.atan(crossover / 1e4) + math.atan(crossover / pole2))
-                self.assertAlmostEqual(unity / crossover, 1, delta=0.01)
-                self.assertAlmostEqual(margin, expected, delta=0.5)
+def loop_log(margins=LOOP_MARGINS, unities=LOOP_UNITIES):
+    lines = []
+    for case, (margin, unity) in enumerate(zip(margins, unities)):
+        lines += [f"pm_deg = {margin:.10e}", f"unity_mhz = {unity:.10e}"]
+        if case % 2 == 0:
+            lines.append("dc_gain_db = 7.5221193553e+01")
+    return "\n".join(lines) + "\n"
 
-    def test_first_crossing_counts(self):
-        freqs = [1e3, 1e4, 1e5, 1e6, 1e7, 1e8]
-        for mags, crossover in (([10, 3, 0.5, 2, 0.1, 0.01], 10 ** 4.6131), ([10, 5, 3, 2, 0.1, 0.01], 10 ** 6.2314)):
-            with self.subTest(mags=mags):
-                self.assertAlmostEqual(plots.phase_margin(freqs, mags, [0, -30, -60, -90, -120, -150])[0] / crossover,
-                                       1, delta=1e-3)
 
-    def test_bad_loops_fail(self):
-        cases = {
-            "positive_feedback": two_pole_loop(sign=-1),
-            "never_crosses": two_pole_loop(gain=0.5),
-            "starts_below_one": ([1e3, 1e4], [0.9, 0.5], [0, -10]),
-            "never_falls": ([1e3, 1e4], [10, 5], [0, -10]),
-        }
-        for name, loop in cases.items():
-            with self.subTest(name=name), self.assertRaises(PlotError):
-                plots.phase_margin(*loop)
+def without(log, name):
+    return "".join(line + "\n" for line in log.splitlines() if not line.startswith(name))
+
+
+class LoopCurve(unittest.TestCase):
+    def test_curve_of_a_known_loop(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "loop.txt"
+            write_loop_table(path)
+            freqs, mags, degrees = plots.loop_curve(path)
+        self.assertEqual(len(freqs), 141)
+        for index in (0, 60, 100):
+            expected = 1000 / ((1 + 1j * freqs[index] / 1e4) * (1 + 1j * freqs[index] / 20e6))
+            self.assertAlmostEqual(mags[index] / abs(expected), 1, delta=1e-6)
+            self.assertAlmostEqual(degrees[index], math.degrees(math.atan2(expected.imag, expected.real)),
+                                   delta=1e-4)
+
+    def test_bad_files_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "loop.txt"
+            with self.assertRaises(PlotError):
+                plots.loop_curve(path)
+            path.write_text(" frequency tv tv ti ti\n 1e3 1 x 1 0\n 1e4 1 0 1 0\n")
+            with self.assertRaises(PlotError):
+                plots.loop_curve(path)
 
 
 class Netlists(unittest.TestCase):
@@ -222,6 +174,19 @@ class CmsweepOffsets(unittest.TestCase):
 
 
 class PrintedValues(unittest.TestCase):
+    def test_one_value_by_position(self):
+        with tempfile.TemporaryDirectory() as folder:
+            log = pathlib.Path(folder) / "post.log"
+            log.write_text("pm_deg = 75\nunity_mhz = 80\npm_deg = 92\n")
+            self.assertEqual(plots.printed_value(log, "pm_deg", 2, 1), 92.0)
+            self.assertEqual(plots.printed_value(log, "pm_deg", 2, 0), 75.0)
+            self.assertEqual(plots.printed_value(log, "unity_mhz"), 80.0)
+            for count in (1, 3):
+                with self.subTest(count=count), self.assertRaises(PlotError):
+                    plots.printed_value(log, "pm_deg", count)
+            with self.assertRaises(PlotError):
+                plots.printed_value(log, "settle_ns")
+
     def test_values_and_bad_logs(self):
         with tempfile.TemporaryDirectory() as folder:
             log = pathlib.Path(folder) / "run.log"
@@ -261,25 +226,90 @@ class Plots(unittest.TestCase):
             self.assertEqual(plots.main(arguments), 1)
         self.assertIn(f"datasheet_plots {arguments[0]}:", message.getvalue())
 
-    def test_settle(self):
+    def titles(self, arguments):
+        """Titles of the drawn figure, taken before it is saved."""
+        drawn = []
+        with mock.patch.object(plots, "finish", lambda figure, text, target: drawn.append(figure)):
+            self.assertEqual(plots.main(arguments), 0)
+        return [axes.get_title() for axes in drawn[0].axes]
+
+    def settle_run(self):
         folder = self.corner("settle", "ss_hot")
         times, diff, phase = settle_record()
         high = [1.62] * len(times)
         vectors = [high] * 12 + [phase, [0.9 + value / 2 for value in diff], [0.9 - value / 2 for value in diff]]
         write_wrdata(folder / "settle_pins.txt", times, *vectors)
+        (folder / "post.log").write_text("settle_ns = 4.1234000000e+01\npower_mw = 3.1000000000e+00\n")
+        return folder, times, vectors
+
+    def test_settle(self):
+        folder, times, vectors = self.settle_run()
         target = pathlib.Path(self.folder.name) / "settle.png"
-        self.check_png(["settle", str(self.run), "ss_hot", str(target)], target)
+        arguments = ["settle", str(self.run), "ss_hot", str(target)]
+        self.check_png(arguments, target)
+        self.assertIn("0.1% settling in 41.2 ns", self.titles(arguments)[0])
 
         vectors[4] = [0.0] * len(times)
         write_wrdata(folder / "settle_pins.txt", times, *vectors)
+        self.check_fails(arguments)
+
+    def test_settle_needs_one_printed_settling_time(self):
+        folder, _, _ = self.settle_run()
+        target = pathlib.Path(self.folder.name) / "settle.png"
+        cases = {
+            "garbled": "settle_ns = 4.1x+01\npower_mw = 3.1\n",
+            "repeated": "settle_ns = 41.2\nsettle_ns = 41.2\npower_mw = 3.1\n",
+            "absent": "power_mw = 3.1\n",
+            "not_finite": "settle_ns = nan\n",
+            "outside_window": "settle_ns = 120\n",
+        }
+        for name, text in cases.items():
+            with self.subTest(name=name):
+                (folder / "post.log").write_text(text)
+                self.check_fails(["settle", str(self.run), "ss_hot", str(target)])
+        (folder / "post.log").unlink()
         self.check_fails(["settle", str(self.run), "ss_hot", str(target)])
+        self.assertFalse(target.exists())
+
+    def loop_run(self):
+        folder = self.corner("loop", "tt")
+        write_loop_table(folder / plots.LOOP_FILE)
+        (folder / "post.log").write_text(loop_log())
+        return folder
 
     def test_loop(self):
-        folder = self.corner("model", "tt", "header.spice")
-        freqs, mags, degrees = two_pole_loop()
-        write_wrdata(folder / "model_loop.txt", freqs, mags, degrees)
+        self.loop_run()
         target = pathlib.Path(self.folder.name) / "loop.png"
-        self.check_png(["loop", str(self.run), "tt", str(target)], target)
+        arguments = ["loop", str(self.run), "tt", str(target)]
+        self.check_png(arguments, target)
+        self.assertIn("crossover 22.5 MHz, phase margin 92.8 deg", self.titles(arguments)[0])
+
+    def test_loop_needs_every_printed_case(self):
+        folder = self.loop_run()
+        target = pathlib.Path(self.folder.name) / "loop.png"
+        good = loop_log()
+        cases = {
+            "garbled_margin": good.replace("pm_deg = 9.2800000000e+01", "pm_deg = 9.28e+0x"),
+            "garbled_unity": good.replace("unity_mhz = 2.2500000000e+01", "unity_mhz = --"),
+            "repeated_margin": good + "pm_deg = 9.2800000000e+01\n",
+            "repeated_unity": good + "unity_mhz = 2.2500000000e+01\n",
+            "absent_margin": without(good, "pm_deg"),
+            "absent_unity": without(good, "unity_mhz"),
+            "one_case_short": loop_log(LOOP_MARGINS[:5], LOOP_UNITIES[:5]),
+            "unity_off_the_curve": loop_log(unities=(78.2, 2e5, 74.3, 32.7, 76.4, 42.5)),
+        }
+        for name, text in cases.items():
+            with self.subTest(name=name):
+                self.assertNotEqual(text, good)
+                (folder / "post.log").write_text(text)
+                self.check_fails(["loop", str(self.run), "tt", str(target)])
+        (folder / "post.log").unlink()
+        self.check_fails(["loop", str(self.run), "tt", str(target)])
+
+        (folder / "post.log").write_text(good)
+        (folder / plots.LOOP_FILE).write_text(" frequency tv tv ti ti\n 1e3 1 0 1\n")
+        self.check_fails(["loop", str(self.run), "tt", str(target)])
+        self.assertFalse(target.exists())
 
     def test_noise(self):
         folder = self.corner("noise_density", "tt")

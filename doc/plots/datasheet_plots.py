@@ -2,8 +2,10 @@
 """Datasheet plots of WRAC from signoff sim run folders, one subcommand a plot."""
 import argparse
 import math
+import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import matplotlib
@@ -12,6 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+MEASURE = ROOT / "benches" / "measure.tcl"
+TCLSH = os.environ.get("TCLSH", "tclsh")
 FIGURE_SIZE = (8, 5)
 DPI = 100
 OTA_CORE = ("wrac_cmff", "wrac_out")
@@ -21,13 +25,17 @@ OTHER_BLOCKS = ("wrac_sample", "wrac_bias")
 SETTLE_VECTORS = ("col", "vcm", "vdd", "en", "gsel0", "gsel1", "p_rst", "p_shr_e", "p_shr",
                   "p_shs_e", "p_shs", "p_top", "p_amp", "outp", "outn")
 # The settle bench times its step from the second amplify phase of channel_tb's generator, which
-# starts at 300 ns, and reads the final value 96 ns later, at the ADC's sampling edge. The ADC's
-# switch kicks the output within 0.01 ns of that edge, so the read point is taken from the generator's
-# timing rather than from the p_amp pin, which crosses half the supply about 0.1 ns later.
+# starts at 300 ns, and reads the final value 96 ns later, at the ADC's sampling edge.
 SETTLE_EDGE_NS = 300.0
 SETTLE_READ_NS = 96.0
-SETTLE_EDGE_SKEW_NS = 0.5
 SETTLE_BAND = 1e-3
+
+# LOOP BENCH CASES
+# The loop bench runs gains 2, 1 and 0.5, each in the reset phase and then the amplify phase, and
+# prints pm_deg and unity_mhz for every case. Gain 2's amplify phase is the second of each.
+LOOP_FILE = "loop_0_1.txt"
+LOOP_CASES = 6
+LOOP_CASE = 1
 
 # CMSWEEP CYCLES
 # Cycles 1 to 9 of the cmsweep bench: reset level 1.2, 1.4 and 1.6 V at gains 2, 1 and 0.5.
@@ -151,11 +159,7 @@ def caption(bench, corner, folder, deck_name):
     return f"signoff sim, bench {bench}, corner {corner} ({vdd:g} V, {temp:g} C). {netlist_text(folder)}"
 
 
-# MEASUREMENTS
-def crossing(x0, y0, x1, y1, level):
-    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
-
-
+# READINGS
 def interpolate(xs, ys, x):
     if not xs[0] <= x <= xs[-1]:
         raise PlotError(f"{x:g} lies outside the record")
@@ -163,64 +167,6 @@ def interpolate(xs, ys, x):
         if xs[i] >= x:
             return ys[i - 1] + (ys[i] - ys[i - 1]) * (x - xs[i - 1]) / (xs[i] - xs[i - 1])
     raise PlotError(f"{x:g} lies outside the record")
-
-
-def rising_edges(times, values, level):
-    return [crossing(times[i - 1], values[i - 1], times[i], values[i], level)
-            for i in range(1, len(times)) if values[i - 1] < level <= values[i]]
-
-
-def amplify_edge(times, phase, supply):
-    """The generator's amplify edge, checked against the p_amp pin of the record."""
-    edge = SETTLE_EDGE_NS * 1e-9
-    if times[-1] < edge + SETTLE_READ_NS * 1e-9:
-        raise PlotError("the record ends before the settle bench's read point")
-    crossings = rising_edges(times, phase, supply / 2)
-    if not any(0 <= crossing_time - edge <= SETTLE_EDGE_SKEW_NS * 1e-9 for crossing_time in crossings):
-        raise PlotError(f"p_amp does not rise through half the supply within {SETTLE_EDGE_SKEW_NS} ns "
-                        f"after {SETTLE_EDGE_NS} ns")
-    return edge
-
-
-def settling(times, diff, phase, supply):
-    """Amplify edge, final value and 0.1% settling time, as the settle bench defines them."""
-    read = SETTLE_READ_NS * 1e-9
-    edge = amplify_edge(times, phase, supply)
-    final = interpolate(times, diff, edge + read)
-    band = SETTLE_BAND * abs(final)
-    if band == 0:
-        raise PlotError("final differential output is zero")
-
-    end = edge + read
-    errors = [abs(value - final) for value in diff]
-    outside = [i for i, time in enumerate(times) if edge < time <= end and errors[i] > band]
-    if not outside:
-        raise PlotError("the output never leaves the settling band after the amplify edge")
-    last = outside[-1]
-    if last + 1 < len(times) and times[last + 1] <= end:
-        settled = crossing(times[last], errors[last], times[last + 1], errors[last + 1], band)
-    else:
-        settled = end
-    return edge, final, settled - edge
-
-
-def phase_margin(freqs, mags, degrees):
-    """Crossover frequency and phase margin, with the lag taken from a low-frequency phase near 0."""
-    if abs(degrees[0]) > 90:
-        raise PlotError(f"loop phase is {degrees[0]:.1f} deg at {freqs[0]:g} Hz, not negative feedback")
-    if mags[0] <= 1:
-        raise PlotError("loop gain is below 1 at the lowest frequency")
-    for i in range(1, len(freqs)):
-        if mags[i - 1] > 1 >= mags[i]:
-            logs = (math.log10(freqs[i - 1]), math.log10(freqs[i]))
-            log_unity = crossing(logs[0], math.log10(mags[i - 1]), logs[1], math.log10(mags[i]), 0.0)
-            unity = 10 ** log_unity
-            phase = interpolate(logs, degrees[i - 1:i + 1], log_unity)
-            margin = 180 + phase
-            if margin > 180:
-                margin -= 360
-            return unity, margin
-    raise PlotError("loop gain never falls through 1")
 
 
 def printed_values(log_path, name):
@@ -241,6 +187,42 @@ def printed_values(log_path, name):
                 raise PlotError(f"{log_path}: {name} is not finite")
             values.append(value)
     return values
+
+
+def printed_value(log_path, name, count=1, index=0):
+    """One of exactly count values that a bench printed under name."""
+    values = printed_values(log_path, name)
+    if len(values) != count:
+        raise PlotError(f"{log_path}: expected {count} values of {name}, found {len(values)}")
+    return values[index]
+
+
+def loop_curve(path):
+    """Frequency, magnitude and phase of a loop-bench file, as benches/measure.tcl forms the loop gain."""
+    try:
+        result = subprocess.run([TCLSH, str(MEASURE), "loop_curve", str(path)],
+                                capture_output=True, text=True, check=False)
+    except OSError as error:
+        raise PlotError(f"{TCLSH}: {error}") from None
+    if result.returncode != 0:
+        raise PlotError(result.stderr.strip() or f"measure.tcl loop_curve exited with {result.returncode}")
+
+    lines = result.stdout.strip().splitlines()
+    if not lines or lines[0].split() != ["frequency", "magnitude", "phase_deg"]:
+        raise PlotError(f"measure.tcl loop_curve {path}: no curve header")
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise PlotError(f"measure.tcl loop_curve {path}: not a number: {line}") from None
+        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+            raise PlotError(f"measure.tcl loop_curve {path}: bad point: {line}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise PlotError(f"measure.tcl loop_curve {path}: holds no curve")
+    return column(rows, 0), column(rows, 1), column(rows, 2)
 
 
 # PLOTS
@@ -271,7 +253,14 @@ def plot_settle(run, corner, target):
     supply = rows[-1][index["vdd"]]
     if min(row[index[pin]] for row in rows for pin in ("gsel0", "gsel1")) < supply / 2:
         raise PlotError(f"{folder / 'settle_pins.txt'}: gain pins are not both high (gain 2)")
-    edge, final, settle = settling(times, diff, column(rows, index["p_amp"]), supply)
+    settle_ns = printed_value(folder / "post.log", "settle_ns")
+    if not 0 < settle_ns <= SETTLE_READ_NS:
+        raise PlotError(f"{folder / 'post.log'}: settle_ns = {settle_ns:g} lies outside the "
+                        f"{SETTLE_READ_NS:g} ns window")
+    edge = SETTLE_EDGE_NS * 1e-9
+    final = interpolate(times, diff, edge + SETTLE_READ_NS * 1e-9)
+    if final == 0:
+        raise PlotError(f"{folder / 'settle_pins.txt'}: the output is zero at the read point")
     text = caption("settle", corner, folder, "run.sp")
 
     window = [(t - edge) * 1e9 for t in times]
@@ -281,11 +270,11 @@ def plot_settle(run, corner, target):
     whole.plot([window[i] for i in shown], [diff[i] for i in shown], linewidth=1)
     whole.axhline(final, color="gray", linewidth=0.5)
     whole.set_ylabel("outp - outn (V)")
-    whole.set_title(f"Full-scale step at gain 2, {corner}: 0.1% settling in {settle * 1e9:.1f} ns")
+    whole.set_title(f"Full-scale step at gain 2, {corner}: 0.1% settling in {settle_ns:.1f} ns")
 
     zoom.plot([window[i] for i in shown], [(diff[i] - final) * 1e3 for i in shown], linewidth=1)
     zoom.axhspan(-band_mv, band_mv, color="tab:green", alpha=0.2, label="0.1% band")
-    zoom.axvline(settle * 1e9, color="tab:red", linewidth=1, label=f"settled at {settle * 1e9:.1f} ns")
+    zoom.axvline(settle_ns, color="tab:red", linewidth=1, label=f"settled at {settle_ns:.1f} ns")
     zoom.set_ylim(-8 * band_mv, 8 * band_mv)
     zoom.set_ylabel("error from final (mV)")
     zoom.set_xlabel(f"time from the amplify edge at {SETTLE_EDGE_NS:g} ns (ns)")
@@ -296,13 +285,16 @@ def plot_settle(run, corner, target):
 
 
 def plot_loop(run, corner, target):
-    folder = run_folder(run, "model", corner)
-    rows = read_wrdata(folder / "model_loop.txt", 2)
-    freqs, mags, degrees = column(rows, 0), column(rows, 1), column(rows, 2)
+    folder = run_folder(run, "loop", corner)
+    log = folder / "post.log"
+    margin = printed_value(log, "pm_deg", LOOP_CASES, LOOP_CASE)
+    unity = printed_value(log, "unity_mhz", LOOP_CASES, LOOP_CASE) * 1e6
+    freqs, mags, degrees = loop_curve(folder / LOOP_FILE)
     if min(freqs) <= 0 or min(mags) <= 0:
-        raise PlotError(f"{folder / 'model_loop.txt'}: frequency or magnitude not positive")
-    unity, margin = phase_margin(freqs, mags, degrees)
-    text = caption("model (model_params deck)", corner, folder, "header.spice")
+        raise PlotError(f"{folder / LOOP_FILE}: frequency or magnitude not positive")
+    if not freqs[0] < unity < freqs[-1]:
+        raise PlotError(f"{log}: unity_mhz = {unity / 1e6:g} lies outside the curve")
+    text = caption("loop", corner, folder, "run.sp")
 
     figure, (gain, phase) = new_figure(2, 1, sharex=True)
     gain.semilogx(freqs, [20 * math.log10(mag) for mag in mags], linewidth=1)

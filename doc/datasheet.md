@@ -156,12 +156,12 @@ The figures of each specification row, with the run that made them, are in the R
 
 ### Plots
 
-`make plots` runs the four `signoff sim` runs below into build/plots/ and draws each plot from its run with doc/plots/datasheet_plots.py. In every run the OTA core is its extracted layout (capacitance only, parallel fingers merged), and the sampler and the bias tree are schematics. The script reads this from the netlists that the run simulated and prints it in the caption, with the bench and the corner.
+`make plots` runs the four `signoff sim` runs below into build/plots/ and draws each plot from its run with doc/plots/datasheet_plots.py. In every run the OTA core is its extracted layout (capacitance only, parallel fingers merged), and the sampler and the bias tree are schematics. The script reads this from the netlists that the run simulated and prints it in the caption, with the bench and the corner. The figures in the titles are those that benches/measure.tcl printed for the run, and the loop curve is the loop gain that the same script forms from the bench's injection ratios.
 
 | Plot | Run | Contents |
 |---|---|---|
-| settle_ss_hot.png | `signoff sim signoff/wrac.toml settle --corner ss_hot` | differential output of the full-scale step at gain 2 from the amplify edge at 300 ns to the read point 96 ns later, the 0.1% band around the value there, and the settling time (68.7 ns, where the bench prints 68.659 ns) |
-| loop_tt.png | `signoff sim signoff/wrac.toml model --corner tt`, its model_params deck | differential loop gain and phase in the amplify phase at gain 2, with the crossover (22.5 MHz) and the phase margin (92.8 deg), the same as the `loop` bench's figures for that case |
+| settle_ss_hot.png | `signoff sim signoff/wrac.toml settle --corner ss_hot` | differential output of the full-scale step at gain 2 from the amplify edge at 300 ns to the read point 96 ns later, the 0.1% band around the value there, and the settling time that the bench prints (68.656 ns, shown as 68.7 ns) |
+| loop_tt.png | `signoff sim signoff/wrac.toml loop --corner tt`, its gain-2 amplify-phase case | differential loop gain and phase in the amplify phase at gain 2, with the crossover (22.463 MHz) and the phase margin (92.843 deg) that the bench prints for that case, shown as 22.5 MHz and 92.8 deg |
 | noise_density_hot.png | `signoff sim doc/plots/plots.toml noise_density --corner tt --at temp=85` | differential output noise density in the amplify phase at gain 2, set up as in the `noise` bench, whose amplify-phase term it reproduces (232 uV rms) |
 | output_cm_sweep.png | `signoff sim signoff/wrac.toml cmsweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` | output common mode minus 0.9 V at the ADC's sampling edge against the pixel reset level, at each gain and corner |
 
