@@ -40,9 +40,9 @@ crossings:
 # Full-frame linearity record on the model at each corner's parameters, outside CI.
 frame: layout
 	@mkdir -p build/frame
-	@$(SIGNOFF) sim signoff/wrac.toml model --out build/frame --samples 0 -j 5 > build/frame/model.log 2>&1 \
+	@$(SIGNOFF) sim signoff/wrac.toml model --out build/frame/model --samples 0 -j 5 > build/frame/model.log 2>&1 \
 		|| { tail -20 build/frame/model.log; exit 1; }
-	@tclsh model/frame.tcl build/frame $(FRAME_CORNERS) | tee build/frame/frame.md
+	@$(TCLSH) model/frame.tcl build/frame/model build/frame $(FRAME_CORNERS) | tee build/frame/frame.md
 
 # Datasheet plots from named runs, outside CI
 plots: layout

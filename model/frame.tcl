@@ -5,14 +5,16 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] < 2} { fail "usage: frame.tcl RUN_FOLDER CORNER..." }
+if {[llength $argv] < 3} { fail "usage: frame.tcl MODEL_RUNS WORK_FOLDER CORNER..." }
 set runs [file normalize [lindex $argv 0]]
-set corners [lrange $argv 1 end]
+set work [file normalize [lindex $argv 1]]
+set corners [lrange $argv 2 end]
+file mkdir $work
 set root [file normalize [file join [file dirname [info script]] ..]]
 set seed 1
 
 # BUILD
-set binary [file join $runs frame_tb.vvp]
+set binary [file join $work frame_tb.vvp]
 if {[catch {exec iverilog -g2012 -I [file join $root model] -o $binary [file join $root model wrac.sv] [file join $root model frame_tb.sv] 2>@1} message]} {
     fail "iverilog: $message"
 }
@@ -54,7 +56,7 @@ foreach corner $corners {
     if {![file readable $params]} { fail "no parameter file for $corner at $params" }
     set supply [parameter $params vdd_nom]
     foreach noise {0 1} {
-        set record [file join $runs frame_${corner}_$noise.txt]
+        set record [file join $work frame_${corner}_$noise.txt]
         if {[catch {exec vvp -n $binary +wrac_params=$params +wrac_noise=$noise +wrac_seed=$seed \
                 +vdd=$supply +record=$record 2>@1} message]} {
             fail "model run at $corner: $message"
