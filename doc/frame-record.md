@@ -46,5 +46,5 @@ A least-squares line is fitted to the output against the CDS input at each gain.
 ## Reading the record
 
 - With the noise off the INL is zero to the fourth decimal at every corner. The model's transfer is linear by construction (the sampled charge, the finite loop gain and the supply coupling are all linear in the input), so this record measures the model's settling and noise, not the transistors' nonlinearity. That part is covered on transistors by the rows `function` and `fullscale_sweep` and by the gain bench's two input levels.
-- The gain error is -0.07 to -0.31 %FS, with the largest at ss_hot and gain 2. It comes from the model's sampled-charge gain and its finite loop gain. The gain row on transistors reads -0.44% to -0.66% at gain 2, which would be -0.44 to -0.66 %FS at full scale, because the gain bench takes its slope between two inner levels of the pixel (0.1 V and 0.42 V at the floating diffusion), where the transistors' transfer is steeper in error than between dark and half scale, where the model bench takes its sampled-charge gain. The model is held to the transistors at full scale only (the `model` row, at most 0.72 mV at 1 V), so its gain error between those levels is not checked against the transistors.
+- The gain error is -0.07 to -0.31 %FS, with the largest at ss_hot and gain 2. It comes from the model's sampled-charge gain and its finite loop gain. The gain row on transistors reads -0.44% to -0.66% at gain 2, which would be -0.44 to -0.66 %FS at full scale, The two are taken between different levels. The gain bench takes its slope between 0.1 V and 0.42 V at the floating diffusion, and the model bench takes its sampled-charge gain between a dark and a half-scale cycle. That the two slopes differ shows that the transistors' error is not linear in the input, which the linear model does not carry. The model is held to the transistors at full scale only (the `model` row, at most 0.72 mV at 1 V), so its gain error between those levels is not checked against the transistors.
 - With the noise on the INL grows to 0.04 to 0.11 %FS. That is about three times the output noise of one conversion (the model draws it from the noise estimate of the corner at its own temperature, 243 to 308 uV of OTA noise at gain 2 plus the banks' kT/C), as expected for the largest of 65 draws.
