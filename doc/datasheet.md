@@ -136,6 +136,45 @@ The measurements live in benches/model_measure.tcl and are tested with known ans
 
 The bench then runs the transistor settle deck (benches/settle.spice), replays its recorded pins (`col`, `vcm`, `vdd`, `en`, the gain pins and the phases) into the model through model/replay_tb.sv with the noise off, and prints `error_mv`, the difference of the two differential outputs 80 ns after the amplify edge.
 
+### Parameters at each corner
+
+The table is printed by `tclsh model/params_table.tcl build/frame/model tt ss_cold ss_hot ff_cold ff_hot` from the parameter files of the model runs that `make frame` made at commit e9c2301 (OTA core extracted, sampler and bias schematic). At ff_cold and ff_hot the amplify-phase loop shows almost no second pole within a factor of 4 of crossover, and the fit puts fp2 and fz together far above it, where they cancel.
+
+| Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| supply (`vdd_nom`) | V | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
+| temperature (`temp_c`) | C | 27 | 0 | 85 | 0 | 85 |
+| bank unit (`unit_cap`) | fF | 499.9 | 564.1 | 564.1 | 439.6 | 439.6 |
+| OTA DC gain A0 (`a0`) | dB | 75.2 | 76.8 | 73.2 | 75.7 | 71.8 |
+| input stray Cin (`in_cap`) | fF | 430.4 | 287.9 | 496.8 | 403.7 | 480.3 |
+| OTA unity-gain frequency fu (`unity_hz`) | MHz | 81.19 | 75.84 | 64.62 | 96.94 | 80.55 |
+| second pole fp2 (`pole2_hz`) | MHz | 118.8 | 129.1 | 151.1 | 2351 | 730.6 |
+| nulling zero fz (`zero_hz`) | MHz | 93.6 | 77.23 | 80.83 | 3279 | 890.3 |
+| slew rate SR (`slew`) | V/us | 205.2 | 245.9 | 122.6 | 245.8 | 137.5 |
+| loop B time constant (`cm_tau`) | ns | 20.74 | 20.36 | 24.26 | 18.8 | 21.69 |
+| V* in reset (`reset_cm`) | V | 0.8491 | 0.7685 | 0.9295 | 0.8278 | 0.9909 |
+| sampled-charge gain ks (`sample_gain`) |  | 0.9988 | 0.9978 | 0.9979 | 0.9985 | 0.9987 |
+| sampled-charge offset qs (`sample_offset`) | mV | 0.08861 | -0.0618 | -0.03648 | 0.02294 | -0.04762 |
+| OTA output noise at gain 2 (`noise_ota`) | uV | 268.2 | 243.4 | 271.3 | 273.6 | 307.7 |
+| vdd to differential output kd (`supply_diff`) | dB | -58.3 | -59.4 | -59.6 | -57.2 | -57.3 |
+| vdd to output CM kc (`supply_cm`) | dB | 2.0 | 1.5 | 1.8 | 2.3 | 2.3 |
+
+### Agreement at each corner
+
+| Corner | Transistors, V | Model, V | error_mv |
+|---|---|---|---|
+| tt | 1.017670 | 1.018360 | 0.690 |
+| ss_cold | 1.022303 | 1.022518 | 0.216 |
+| ss_hot | 1.024763 | 1.025395 | 0.633 |
+| ff_cold | 1.006643 | 1.006789 | 0.146 |
+| ff_hot | 1.004283 | 1.005000 | 0.718 |
+
+These are the differential outputs 80 ns after the amplify edge in the sign-off run at commit 8b07a5e, against the 2 mV of the `model` row. The model reads high at every corner, by 0.15 to 0.72 mV.
+
+### Records on the model
+
+`make frame` runs a frame of 65 column values from dark to full scale through the model at each gain and corner, with the noise off and on, and doc/frame-record.md keeps the result. With the noise off the model's gain error is -0.07 to -0.31 %FS and its INL is zero, since the model is linear in its input. With the noise on the INL is 0.04 to 0.11 %FS.
+
 ## Layout
 
 The OTA core is drawn by two Magic Tcl scripts (layout/wrac_cmff.tcl, layout/wrac_out.tcl) from the kit's device generators, extracted with capacitance only, and simulated in the channel in place of its schematic. `make layout` draws both cells into build/ and extracts them. The sampler and the bias tree are simulated as schematics with estimated wire loads.
