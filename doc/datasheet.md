@@ -189,6 +189,18 @@ The figures come from `signoff run signoff/wrac_cmff.toml` and `signoff run sign
 ![wrac_cmff](wrac_cmff_layout.png)
 ![wrac_out](wrac_out_layout.png)
 
+## Planted faults
+
+Each planted fault is a patch that signoff applies to a copy of the project, and each must turn a passing item into a failing one. The first lines of each patch say that it is a deliberate test bug.
+
+| Patch | Slip | Configuration | Caught by |
+|---|---|---|---|
+| tests/faults/miller_wrong_side.patch | the p-side Miller branch (CC and RZ) returns to `o1n`, in the schematic and the layout script alike | signoff/wrac.toml | `phase_margin` |
+| tests/faults/cs_unit_left_out.patch | the second 0.5 pF unit of the CS bank's gain-1 pair is left out | signoff/wrac.toml | `gain_error` (-14.6% at tt) |
+| tests/faults/input_dummy_live.patch | a dummy of the stage-1 input pair is drawn as a working unit | signoff/wrac_cmff.toml | LVS |
+
+The bank fault also moves the model. Run on a patched copy with `signoff sim signoff/wrac.toml model --corner tt`, the model bench prints a sampled-charge gain `model_sample_gain` of 0.85643 in place of 0.99881 and an offset `model_sample_offset_mv` of -3.109 in place of 0.089, and the model still follows the transistors (0.41 mV), so the fault is caught by the gain row and shows in the model's parameters.
+
 ## Results
 
 The figures of each specification row, with the run that made them, are in the README under "Results". They come from the extracted OTA core and the schematic sampler and bias tree.
