@@ -4,10 +4,10 @@
 # loads eighteen 4-finger units a side, with the same total W, L and nf.
 # name      type W     L    nf  units
 set devices {
-    drvp     nfet 192   1.5  16  8
-    drvn     nfet 192   1.5  16  8
-    detp     nfet 12    1.5  1   1
-    detn     nfet 12    1.5  1   1
+    drvp     nfet 64    0.5  16  8
+    drvn     nfet 64    0.5  16  8
+    detp     nfet 4     0.5  1   1
+    detn     nfet 4     0.5  1   1
     y2diode  nfet 4     2    1   1
     dny2     nfet 1     0.15 1   1
     invn     nfet 0.5   0.15 1   1
@@ -28,9 +28,7 @@ dict set device dumn [dict get $device drvp]
 dict set device dump [dict get $device loadp]
 
 # RZ and the Miller units
-set rz_length 4.5
-set rz_half [expr {$rz_length / 2.0 + 2.08}]       ;# half the generated cell's height
-set rz_contact [expr {$rz_length / 2.0 + 0.995}]   ;# contact centres from the cell's centre
+set rz_length 2.75
 set cc_side 15.66
 set cc_rows 5                ;# two columns of five units a side
 set cc_inner 10.0            ;# inner column centre from the axis
@@ -303,10 +301,10 @@ foreach rail_y $vdd_rails {
     stack [dict get $lane_x vdd] $rail_y 1 4
     dict lappend reach vdd $rail_y
 }
-set rz_y [expr {$top + 3.0 + $rz_half}]
-set cc_y0 [expr {$rz_y + $rz_half + 4.0}]
-dict lappend reach o1p [expr {$rz_y - $rz_contact}]
-dict lappend reach o1n [expr {$rz_y - $rz_contact}]
+set rz_y [expr {$top + 3.0 + 3.455}]
+set cc_y0 [expr {$rz_y + 3.455 + 4.0}]
+dict lappend reach o1p [expr {$rz_y - 2.37}]
+dict lappend reach o1n [expr {$rz_y - 2.37}]
 dict lappend reach outp [expr {$cc_y0 + 8.0}]
 dict lappend reach outn [expr {$cc_y0 + 8.0}]
 dict for {net ys} $reach {
@@ -321,13 +319,13 @@ dict for {net ys} $reach {
 # and a bus below the array that meets RZ.
 foreach {side sign} {p -1 n 1} {
     set rz_x [expr {$sign * $o1_x}]
-    box values [q [expr {$rz_x - 1.425}]] [q [expr {$rz_y - $rz_half}]] \
-        [q [expr {$rz_x - 1.425}]] [q [expr {$rz_y - $rz_half}]]
+    box values [q [expr {$rz_x - 1.425}]] [q [expr {$rz_y - 3.455}]] \
+        [q [expr {$rz_x - 1.425}]] [q [expr {$rz_y - 3.455}]]
     magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 rz$side l $rz_length guard 0
-    stack $rz_x [expr {$rz_y - $rz_contact}] 1 4
-    stack $rz_x [expr {$rz_y + $rz_contact}] 1 4
+    stack $rz_x [expr {$rz_y - 2.37}] 1 4
+    stack $rz_x [expr {$rz_y + 2.37}] 1 4
     set bus_y [expr {$cc_y0 - 1.5}]
-    paint_rect metal4 [expr {$rz_x - 0.3}] [expr {$rz_y + $rz_contact - 0.25}] [expr {$rz_x + 0.3}] $bus_y
+    paint_rect metal4 [expr {$rz_x - 0.3}] [expr {$rz_y + 2.12}] [expr {$rz_x + 0.3}] $bus_y
     set columns {}
     foreach center [list $cc_inner [expr {$cc_inner + $cc_pitch_x}]] {
         set x0 [expr {$sign * $center - 8.03}]
