@@ -207,7 +207,7 @@ The figures of each specification row, with the run that made them, are in the R
 
 ### Plots
 
-`make plots` runs the four `signoff sim` runs below into build/plots/ and draws each plot from its run with doc/plots/datasheet_plots.py. In every run the OTA core is its extracted layout (capacitance only, parallel fingers merged), and the sampler and the bias tree are schematics. The script reads this from the netlists that the run simulated and prints it in the caption, with the bench and the corner. The figures in the titles are those that benches/measure.tcl printed for the run, and the loop curve is the loop gain that the same script forms from the bench's injection ratios.
+`make plots` runs the four `signoff sim` runs below into build/plots/ and draws each plot from its run with doc/plots/datasheet_plots.py. The plots in doc/ were made by `make plots` at commit 2266e7d. In every run the OTA core is its extracted layout (capacitance only, parallel fingers merged), and the sampler and the bias tree are schematics. The script reads this from the netlists that the run simulated and prints it in the caption, with the bench and the corner. The figures in the titles are those that benches/measure.tcl printed for the run, and the loop curve is the loop gain that the same script forms from the bench's injection ratios.
 
 | Plot | Run | Contents |
 |---|---|---|
