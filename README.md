@@ -29,11 +29,11 @@ WRAC is the column readout channel of an image sensor on SKY130. Every 200 ns it
 
 ## Results
 
-The table below is the report of `signoff run signoff/wrac.toml` at commit edba203. The OTA core (`wrac_cmff`, `wrac_out`) ran as its extracted layout (capacitance only, parallel fingers merged) in every row at every corner, and the sampler and the bias tree ran as schematics with estimated wire loads. signoff labels such a row "on the schematic", because two of the four blocks have no layout. "Worst" is the worst value over the five corners (and over the 20 mismatch samples where a row has them), and "Where" names the corner that gave it. The noise row is an estimate from .noise in the reset and amplify phases plus the sampled kT/C of the banks. The supply rejection row prints one figure per gain for each sample.
+The table below is the report of `signoff run signoff/wrac.toml` at commit 7e94a66 (SIGNOFF PASS, both planted circuit faults caught). The OTA core (`wrac_cmff`, `wrac_out`) ran as its extracted layout (capacitance only, parallel fingers merged) in every row at every corner, and the sampler and the bias tree ran as schematics with estimated wire loads. signoff labels such a row "on the schematic", because two of the four blocks have no layout. "Worst" is the worst value over the five corners (and over the 20 mismatch samples where a row has them), and "Where" names the corner that gave it. The noise row is an estimate from .noise in the reset and amplify phases plus the sampled kT/C of the banks. The supply rejection row prints one figure per gain for each sample.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 0.1% settling of a full-scale 1 V differential step at gain 2 | at most 80 | 68.659 | ns | ss_hot | 50.347 | 68.659 | met on the schematic |
+| 0.1% settling of a full-scale 1 V differential step at gain 2 | at most 80 | 68.656 | ns | ss_hot | 50.344 | 68.656 | met on the schematic |
 | gain error at gain 2 | at least -1, at most 1 | -0.66173 | % | ss_hot | -0.66173 | -0.44145 | met on the schematic |
 | differential loop phase margin, reset and amplify phases, every gain | at least 50 | 58.156 | deg | ff_hot | 58.156 | 94.036 | met on the schematic |
 | phase margin of each common-mode loop, reset and amplify phases | at least 45 | 98.222 | deg | ff_hot | 98.222 | 133.87 | met on the schematic |
@@ -44,16 +44,16 @@ The table below is the report of `signoff run signoff/wrac.toml` at commit edba2
 | worst output error of a multi-cycle record over all gains, typical corner | at most 2 | 0.4947 | %FS | tt | 0.0060346 | 0.4947 | met on the schematic |
 | worst output error of a multi-cycle record over all gains | at most 2 | 0.71552 | %FS | ss_hot | 0.000789 | 0.71552 | met on the schematic |
 | time from enable or supply ramp to a settled operating point | at most 1000 | 175.97 | ns | ss_cold | 110.02 | 175.97 | met on the schematic |
-| model against transistors, settled differential output at 80 ns | at most 2 |  | mV |  |  |  | not measured |
+| model against transistors, settled differential output at 80 ns | at most 2 | 0.7177 | mV | ff_hot | 0.1462 | 0.7177 | met on the schematic |
 | open-loop differential DC gain | at least 60 | 72.108 | dB | ss_hot | 72.108 | 76.299 | met on the schematic (stretch) |
-| 0.1% settling of the full-scale step in the 10 MS/s timing | at most 40 | 46.339 | ns | ff_hot | 43.67 | 46.339 | missed on the schematic (stretch) |
+| 0.1% settling of the full-scale step in the 10 MS/s timing | at most 40 | 46.338 | ns | ff_hot | 43.67 | 46.338 | missed on the schematic (stretch) |
 | output-referred differential offset before trim, mean and 3 sigma | no limit | -10.005 | mV | tt, 3sigma of 20 samples | -10.005 | 8.8847 | measured on the schematic (stretch) |
 | full-scale differential error at both ends of the pixel reset-level sweep, every gain | at most 2 | 0.65022 | %FS | ss_hot | 0.04526 | 0.65022 | met on the schematic |
 | gain error of a 4 mV CDS read against the dark cycle before it, both ends of the pixel reset-level sweep, every gain: 1% of the gain row plus 1% for the level-dependent charge injection of the column switch at a few mV | at least -2, at most 2 | -0.80239 | % | ss_cold | -0.80239 | 0.04998 | met on the schematic |
 | full-scale differential error in the small-CDS record, same bound as the function row | at most 2 | 0.67464 | %FS | ss_hot | 0.056465 | 0.67464 | met on the schematic |
 | largest gate-to-source or gate-to-drain voltage of the boosted column switches and crowbar, full-scale and dark cycles at a 1.6 V reset level; the devices are rated for 1.98 V | at most 1.98 | 1.8278 | V | ff_cold | 1.4558 | 1.8278 | met on the schematic |
 
-One row of the specification is open and listed in signoff/pending: the model row, whose real-number model is not built yet. The stretch row for 10 MS/s settling is missed (46.3 ns against 40 ns) and gates nothing. The drawn blocks have their own configurations: `signoff run signoff/wrac_cmff.toml` passes DRC, LVS and its stage-1 gain row (at least 37.8 dB), and catches the planted layout fault. `signoff run signoff/wrac_out.toml` passes DRC and LVS, and its stage-2 row, the gain lost at full-scale swing, is missed at ss_cold (4.48 dB against 4 dB) and listed in signoff/pending with the note "Stage 2: gain lost at full-scale output swing at ss_cold". The shortest bench of each block was also run at the range crossings outside CI (`make crossings`, recorded in "Range crossings").
+Every row of the specification is met, the model row included: the real-number model (model/wrac.sv) takes its parameters from the channel at each corner and agrees with the transistors within 0.72 mV at 80 ns after the amplify edge (ff_hot). The stretch row for 10 MS/s settling is missed (46.3 ns against 40 ns) and gates nothing. The drawn blocks have their own configurations: `signoff run signoff/wrac_cmff.toml` passes DRC, LVS and its stage-1 gain row (at least 37.8 dB), and catches the planted layout fault. `signoff run signoff/wrac_out.toml` passes DRC and LVS, and its stage-2 row, the gain lost at full-scale swing, is missed at ss_cold (4.48 dB against 4 dB). Three recorded attempts (note "Stage 2: gain lost at full-scale output swing at ss_cold") met 4 dB only with longer drivers, which broke the channel's noise row, so the row stays in signoff/pending as out of reach with its best figure. The datasheet (doc/datasheet.md) gives each row with its margin, and the shortest bench of each block was also run at the range crossings outside CI (`make crossings`, recorded in "Range crossings").
 
 ## Use
 

@@ -203,7 +203,33 @@ The bank fault also moves the model. Run on a patched copy with `signoff sim sig
 
 ## Results
 
-The figures of each specification row, with the run that made them, are in the README under "Results". They come from the extracted OTA core and the schematic sampler and bias tree.
+The table gives every row with its worst figure over the five corners (and over the 20 mismatch samples where a row has them), the corner that gave it and the margin to its limit. The channel rows come from `signoff run signoff/wrac.toml` at commit 7e94a66, with the OTA core (`wrac_cmff`, `wrac_out`) as its extracted layout (capacitance only) and the sampler and the bias tree as schematics with estimated wire loads. The two block rows come from `signoff run signoff/wrac_cmff.toml` and `signoff run signoff/wrac_out.toml` at the same commit, on the extracted blocks alone. The noise row is an estimate from .noise plus the sampled kT/C of the banks. The README gives the same run as signoff prints it, with each row's least and greatest figure.
+
+| Row | Limit | Worst | Where | Margin | Netlist |
+|---|---|---|---|---|---|
+| `settle` | at most 80 ns | 68.656 ns | ss_hot | 11.3 ns | extracted OTA core, schematic sampler and bias |
+| `gain_error` | at least -1, at most 1 % | -0.66173 % | ss_hot | 0.338 % | extracted OTA core, schematic sampler and bias |
+| `phase_margin` | at least 50 deg | 58.156 deg | ff_hot | 8.16 deg | extracted OTA core, schematic sampler and bias |
+| `cm_stability` | at least 45 deg | 98.222 deg | ff_hot | 53.2 deg | extracted OTA core, schematic sampler and bias |
+| `psrr` | at least 50 dB | 52.302 dB | tt sample 19 | 2.3 dB | extracted OTA core, schematic sampler and bias |
+| `output_cm` | at most 50 mV | 36.958 mV | ff_hot | 13 mV | extracted OTA core, schematic sampler and bias |
+| `noise` | at most 350 uV | 339.51 uV | ff_cold temp=85 | 10.5 uV | extracted OTA core, schematic sampler and bias |
+| `power` | at most 4.5 mW | 4.2102 mW | tt | 0.29 mW | extracted OTA core, schematic sampler and bias |
+| `function_tt` | at most 2 %FS | 0.4947 %FS | tt | 1.51 %FS | extracted OTA core, schematic sampler and bias |
+| `function` | at most 2 %FS | 0.71552 %FS | ss_hot | 1.28 %FS | extracted OTA core, schematic sampler and bias |
+| `startup` | at most 1000 ns | 175.97 ns | ss_cold | 824 ns | extracted OTA core, schematic sampler and bias |
+| `model` | at most 2 mV | 0.7177 mV | ff_hot | 1.28 mV | model against transistors, extracted OTA core |
+| `dc_gain` (stretch) | at least 60 dB | 72.108 dB | ss_hot | 12.1 dB | extracted OTA core, schematic sampler and bias |
+| `settle_10ms` (stretch) | at most 40 ns | 46.338 ns | ff_hot | -6.34 ns, missed | extracted OTA core, schematic sampler and bias |
+| `offset` (stretch) | no limit | -10.005 mV (3 sigma, +8.88 mV the other side) | tt, 20 samples | no limit | extracted OTA core, schematic sampler and bias |
+| `fullscale_sweep` | at most 2 %FS | 0.65022 %FS | ss_hot | 1.35 %FS | extracted OTA core, schematic sampler and bias |
+| `small_cds` | at least -2, at most 2 % | -0.80239 % | ss_cold | 1.2 % | extracted OTA core, schematic sampler and bias |
+| `small_cds_fullscale` | at most 2 %FS | 0.67464 %FS | ss_hot | 1.33 %FS | extracted OTA core, schematic sampler and bias |
+| `gate_stress` | at most 1.98 V | 1.8278 V | ff_cold | 0.152 V | extracted OTA core, schematic sampler and bias |
+| `stage1_gain` (signoff/wrac_cmff.toml) | at least 24.5 dB | 37.794 dB | ff_hot | 13.3 dB | extracted `wrac_cmff` |
+| `swing_gain_loss` (signoff/wrac_out.toml) | at most 4 dB | 4.4786 dB | ss_cold | -0.479 dB, missed, out of reach | extracted `wrac_out` |
+
+`swing_gain_loss` is the one unmet row. It stays open in signoff/pending, out of reach after three recorded attempts, since the longer drivers that meet it put the noise row at 359 to 385 uV (note "Stage 2: gain lost at full-scale output swing at ss_cold"). At ss_cold the two stages still keep about 71 dB of open-loop gain at full swing. The stretch row for 10 MS/s settling is missed and gates nothing.
 
 ### Plots
 
