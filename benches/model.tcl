@@ -85,7 +85,7 @@ set unit_cap [figure $small unit_cap]
 set reset_cm [figure $small reset_cm]
 set supply_diff [figure $small supply_diff]
 set supply_cm [figure $small supply_cm]
-set cm_unity [figure $small cm_unity_hz]
+set cm_tau [expr {1.0 / (2.0 * $pi * [figure $small cm_unity_hz])}]
 
 lassign [loop_fit [read_vectors [file join $dir model_loop.txt] 2]] loop_t0 pole1 crossover pole2 zero fit_error
 set beta [expr {$loop_t0 / $a0}]
@@ -113,7 +113,7 @@ set noise_ota [expr {sqrt([dict get $noise held_uv] ** 2 + [dict get $noise ampl
 # PARAMETER FILE
 set parameters [dict create \
     vdd_nom $vdd temp_c $env(SIGNOFF_TEMP) unit_cap $unit_cap a0 $a0 in_cap $in_cap \
-    unity_hz $unity pole2_hz $pole2 zero_hz $zero slew $slew cm_tau [expr {1.0 / (2.0 * $pi * $cm_unity)}] \
+    unity_hz $unity pole2_hz $pole2 zero_hz $zero slew $slew cm_tau $cm_tau \
     reset_cm $reset_cm sample_gain $sample_gain sample_offset $sample_offset noise_ota $noise_ota \
     supply_diff $supply_diff supply_cm $supply_cm]
 set channel [open [file join $dir wrac_params.txt] w]
@@ -163,7 +163,7 @@ puts [format "model_zero_mhz = %.2f" [expr {$zero / 1e6}]]
 puts [format "model_fit_error_deg = %.2f" $fit_error]
 puts [format "model_in_cap_ff = %.1f" [expr {$in_cap * 1e15}]]
 puts [format "model_slew_v_us = %.1f" [expr {$slew / 1e6}]]
-puts [format "model_cm_tau_ns = %.2f" [expr {1e9 / (2.0 * $pi * $cm_unity)}]]
+puts [format "model_cm_tau_ns = %.2f" [expr {$cm_tau * 1e9}]]
 puts [format "model_sample_gain = %.5f" $sample_gain]
 puts [format "model_sample_offset_mv = %.3f" [expr {$sample_offset * 1e3}]]
 puts [format "model_noise_ota_uv = %.1f" [expr {$noise_ota * 1e6}]]
