@@ -14,8 +14,11 @@ vsl slevel 0 {fd_reset - fd_mid}
 * Cycles 0 to 3 at gain 2, 4 and 5 at gain 1, 6 and 7 at gain 0.5. Each change comes 1 ns into a cycle,
 * before the clamps and column switches close, so the cycle that follows is already valid. Cycles 0
 * and 1 let the start-up and the tone's onset die out.
-vg0 g0_src 0 pwl(0 {vdd} 1201n {vdd} 1201.3n 0)
-vg1 g1_src 0 pwl(0 {vdd} 801n {vdd} 801.3n 0)
+* The gain pins come from logic on the same supply, so their high level carries the tone too.
+vg0 g0_unit 0 pwl(0 1 1201n 1 1201.3n 0)
+vg1 g1_unit 0 pwl(0 1 801n 1 801.3n 0)
+bg0 g0_src 0 v = v(vdd) * v(g0_unit)
+bg1 g1_src 0 v = v(vdd) * v(g1_unit)
 rg0 g0_src gsel0 200
 rg1 g1_src gsel1 200
 xtb vdd vpix en gsel0 gsel1 rlevel slevel col outp outn channel_tb

@@ -42,19 +42,19 @@ xcf_n1    inn cf_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 ; 0.5 pF unit
 xsel_r0_n  unit_r0 gsel0 top_r vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; 0.5 pF unit, tau under 1 ns with the clamp
 xsel_r0_p  unit_r0 gsel0_b top_r vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; carries vcm at ss
 xpark_r0_n unit_r0 gsel0_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static, carries vcm at ss
-xpark_r0_p unit_r0 gsel0 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; static, any level
+xpark_r0_p unit_r0 gsel0 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 ; settles the parked plate within the hold, drive set by vcm, not vdd
 xsel_r1_n  unit_r1 gsel1 top_r vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; 1 pF unit, twice the 0.5 pF switch
 xsel_r1_p  unit_r1 gsel1_b top_r vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 ; carries vcm at ss
 xpark_r1_n unit_r1 gsel1_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static, carries vcm at ss
-xpark_r1_p unit_r1 gsel1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; static, any level
+xpark_r1_p unit_r1 gsel1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 ; settles the parked plate within the hold, drive set by vcm, not vdd
 xsel_s0_n  unit_s0 gsel0 top_s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; matches CR
 xsel_s0_p  unit_s0 gsel0_b top_s vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; matches CR
 xpark_s0_n unit_s0 gsel0_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches CR
-xpark_s0_p unit_s0 gsel0 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches CR
+xpark_s0_p unit_s0 gsel0 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 ; matches CR
 xsel_s1_n  unit_s1 gsel1 top_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 ; matches CR
 xsel_s1_p  unit_s1 gsel1_b top_s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 ; matches CR
 xpark_s1_n unit_s1 gsel1_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches CR
-xpark_s1_p unit_s1 gsel1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches CR
+xpark_s1_p unit_s1 gsel1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 ; matches CR
 
 * COLUMN SWITCHES
 * Bootstrapped NMOS. The gate sits at col plus the stored supply while the switch is on, so the channel charge does not follow the column level, and the bank node sees only n+ junctions and a gate held at vss through the hold.
