@@ -21,6 +21,8 @@ test: layout
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 demo:
+	@test -d "$(PDK_ROOT)/sky130A/libs.tech/combined" || \
+		{ echo "make demo: PDK_ROOT=$(PDK_ROOT) has no sky130A/libs.tech/combined; set PDK_ROOT to the SKY130 kit's folder" >&2; exit 1; }
 	@mkdir -p $(DEMO)
 	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nsetcs sourcepath = ( $$sourcepath %s )\n' \
 		"$(PDK_ROOT)/sky130A/libs.tech/combined" > $(DEMO)/.spiceinit
