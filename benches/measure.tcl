@@ -135,29 +135,59 @@ proc measure::average {times values start stop} {
 }
 
 # SETTLING
-# The band is 0.1% of the value at the final instant. The output must be inside the band at a
-# simulated point before that instant, or the record never shows it settled.
-proc measure::settle_ns {times values step final} {
+# The band is 0.1% of the settled value, which is the end of a second run of the same step with the
+# amplify phase held on. The held run must match the normal one up to the read instant, and its
+# output must have stopped over its last 100 ns. The figure is the last crossing of the band in the
+# held run, so it can lie past the read instant.
+proc measure::settle_ns {times values step read held_times held_values} {
     check_scale $times
-    set final_value [value_at $times $values $final]
-    set band [expr {1e-3 * abs($final_value)}]
+    check_scale $held_times
+    set tail 100e-9
+    set end [lindex $held_times end]
+    if {$end < $read + $tail} {
+        fail "the held run ends at $end, less than [expr {$tail * 1e9}] ns after the read instant $read"
+    }
+    set settled [lindex $held_values end]
+    set band [expr {1e-3 * abs($settled)}]
     if {$band == 0} {
-        fail "the final value is zero, so the band is empty"
+        fail "the settled value is zero, so the band is empty"
     }
 
+    # Both runs up to the read instant
+    set worst 0.0
+    foreach time $times value $values {
+        if {$time > $read} {
+            break
+        }
+        if {$time >= [lindex $held_times 0]} {
+            set worst [expr {max($worst, abs($value - [value_at $held_times $held_values $time]))}]
+        }
+    }
+    if {[lindex $times end] < $read} {
+        fail "the normal run ends at [lindex $times end], before the read instant $read"
+    }
+    if {$worst > 0.1 * $band} {
+        fail "the held run departs from the normal run by [expr {$worst * 1e6}] uV before the read instant"
+    }
+
+    # Settled tail
     set error {}
-    foreach value $values {
-        lappend error [expr {abs($value - $final_value)}]
+    set moving 0.0
+    foreach time $held_times value $held_values {
+        lappend error [expr {abs($value - $settled)}]
+        if {$time >= $end - $tail} {
+            set moving [expr {max($moving, abs($value - $settled))}]
+        }
     }
-    set crossing [last_crossing $times $error $band $step $final]
+    if {$moving > 0.1 * $band} {
+        fail "the output never settles: it still moves [expr {$moving * 1e6}] uV in the last [expr {$tail * 1e9}] ns of the held run"
+    }
+
+    set crossing [last_crossing $held_times $error $band $step $end]
     if {$crossing eq {}} {
-        fail "no crossing of the 0.1% band between $step and $final"
+        fail "no crossing of the 0.1% band after $step"
     }
-    lassign $crossing time index
-    if {[lindex $times $index] >= $final} {
-        fail "the output never settles: it enters the band only in the last interval before $final"
-    }
-    return [expr {($time - $step) * 1e9}]
+    return [expr {([lindex $crossing 0] - $step) * 1e9}]
 }
 
 # GAIN
@@ -365,15 +395,24 @@ proc measure::gain_db {out_re out_im in_re in_im} {
 # Each returns its figures as a list of name and value, in the order the deck printed them.
 namespace eval measure::bench {}
 
+# The normal run, then the held run.
 proc measure::bench::settle {files} {
-    lassign [measure::read_table [single $files] {time vd psup}] times vd psup
-    return [list settle_ns [measure::settle_ns $times $vd 300e-9 396e-9] \
+    lassign [held_pair $files {time vd psup}] times vd psup held_times held_vd
+    return [list settle_ns [measure::settle_ns $times $vd 300e-9 396e-9 $held_times $held_vd] \
         power_mw [expr {[measure::average $times $psup 200e-9 400e-9] * 1e3}]]
 }
 
 proc measure::bench::settle_fast {files} {
-    lassign [measure::read_table [single $files] {time vd}] times vd
-    return [list settle_ns [measure::settle_ns $times $vd 150e-9 197e-9]]
+    lassign [held_pair $files {time vd}] times vd held_times held_vd
+    return [list settle_ns [measure::settle_ns $times $vd 150e-9 197e-9 $held_times $held_vd]]
+}
+
+proc measure::bench::held_pair {files names} {
+    if {[llength $files] != 2} {
+        measure::fail "[llength $files] files, expected the normal and the held run"
+    }
+    lassign $files normal held
+    return [concat [measure::read_table $normal $names] [measure::read_table $held {time vd}]]
 }
 
 proc measure::bench::gain {files} {
@@ -668,8 +707,8 @@ proc measure::bench::single {files} {
 # DEFAULT FILES
 # What each deck writes into its run folder.
 set measure::default_files {
-    settle      settle_wave.txt
-    settle_fast settle_wave.txt
+    settle      {settle_wave.txt settle_hold.txt}
+    settle_fast {settle_wave.txt settle_hold.txt}
     gain        gain_points.txt
     loop        {loop_0_0.txt loop_0_1.txt loop_1_0.txt loop_1_1.txt loop_2_0.txt loop_2_1.txt}
     cmloop      {cmloop_0_0_a.txt cmloop_0_0_b.txt cmloop_0_1_a.txt cmloop_0_1_b.txt

@@ -22,12 +22,37 @@ tran 0.1n 400n
 wrdata settle_pins.txt v(col) v(xtb.vcm) v(vdd) v(en) v(gsel0) v(gsel1) v(xtb.p_rst) v(xtb.p_shr_e) v(xtb.p_shr) v(xtb.p_shs_e) v(xtb.p_shs) v(xtb.p_top) v(xtb.p_amp) v(outp) v(outn)
 
 * SETTLING AND POWER
-* benches/measure.tcl takes the step at 300 ns, the final value at 396 ns and the mean supply power
-* over 200 to 400 ns.
+* benches/measure.tcl takes the step at 300 ns, the read instant at 396 ns, the settled value from
+* the held run below and the mean supply power over 200 to 400 ns.
 let vd = v(outp) - v(outn)
 let psup = -v(vdd) * i(vsup)
 set wr_singlescale
 set wr_vecnames
 wrdata settle_wave.txt vd psup
+
+* HELD AMPLIFY PHASE
+* The same step again, stopped 1 ns before the read instant and continued with every phase and
+* pixel control held at its level there, so that the output settles fully. measure.tcl takes the
+* settled value from the end of this run. ngspice logs the stop as "Too many iterations without
+* convergence", and the run then resumes to its end.
+reset
+stop when time > 395n
+tran 0.1n 700n
+alter @v.xtb.vu_amp[pulse] = [ 1 1 0 1n 1n 1u 2u ]
+alter @v.xtb.vu_top[pulse] = [ 1 1 0 1n 1n 1u 2u ]
+alter @v.xtb.vu_bottom[pulse] = [ 1 1 0 1n 1n 1u 2u ]
+alter @v.xtb.vu_track[pulse] = [ 1 1 0 1n 1n 1u 2u ]
+alter @v.xtb.vu_track_b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @v.xtb.vu_rst[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @v.xtb.vu_shr_e[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @v.xtb.vu_shr[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @v.xtb.vu_shs_e[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @v.xtb.vu_shs[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @v.xtb.vrst[pulse] = [ 1 1 0 1n 1n 1u 2u ]
+alter @v.xtb.vtx[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+delete all
+resume
+let vd = v(outp) - v(outn)
+wrdata settle_hold.txt vd
 .endc
 .end

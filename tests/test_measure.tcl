@@ -105,24 +105,28 @@ proc message_of {body} {
 }
 
 # WAVEFORM GENERATORS
-proc first_order {start stop step initial swing tau {delay 0}} {
+# A settling case is a shape, a command prefix that takes the time since the step in seconds. Both
+# runs of a bench sample one shape every 0.1 ns, the normal run to its end and the held run 400 ns
+# past the step, as the decks do.
+proc sampled {shape step stop} {
     set times {}
     set values {}
-    set count [expr {round(($stop - $start) / 0.1e-9)}]
+    set count [expr {round($stop / 0.1e-9)}]
     for {set index 0} {$index <= $count} {incr index} {
-        set time [expr {$start + $index * 0.1e-9}]
-        set elapsed [expr {$time - $step - $delay}]
+        set time [expr {$index * 0.1e-9}]
         lappend times $time
-        lappend values [expr {$elapsed <= 0 ? $initial : $initial + $swing * (1 - exp(-$elapsed / $tau))}]
+        lappend values [{*}$shape [expr {$time - $step}]]
     }
     return [list $times $values]
 }
 
-# Exact settling of that step, with the band taken from the value at the final instant.
-proc first_order_ns {initial swing tau window} {
-    set final_value [expr {$initial + $swing * (1 - exp(-$window / $tau))}]
-    set band [expr {1e-3 * abs($final_value)}]
-    return [expr {-$tau * log($band / abs($swing) + exp(-$window / $tau)) * 1e9}]
+proc settle_runs {shape step stop} {
+    return [concat [sampled $shape $step $stop] [sampled $shape $step [expr {$step + 400e-9}]]]
+}
+
+proc first_order {initial swing tau delay elapsed} {
+    set elapsed [expr {$elapsed - $delay}]
+    expr {$elapsed <= 0 ? $initial : $initial + $swing * (1 - exp(-$elapsed / $tau))}
 }
 
 # Underdamped second-order step from 0 to 1 at the step instant.
@@ -136,25 +140,43 @@ proc ringing_value {elapsed} {
     return [expr {1 - exp(-$zeta * $omega * $elapsed) * (cos($damped * $elapsed) + $zeta / sqrt(1 - $zeta * $zeta) * sin($damped * $elapsed))}]
 }
 
-# Last crossing of the 0.1% band of the analytic ringing step, by a backward scan and bisection.
-proc ringing_settle_ns {step final} {
-    set final_value [ringing_value [expr {$final - $step}]]
-    set band [expr {1e-3 * abs($final_value)}]
-    set high $final
-    set low [expr {$final - 1e-12}]
-    while {abs([ringing_value [expr {$low - $step}]] - $final_value) < $band} {
+# A fast step with a 2% tail of 15 ns, from 0 to 1.
+proc doublet {elapsed} {
+    if {$elapsed <= 0} {
+        return 0.0
+    }
+    expr {1 - 0.98 * exp(-$elapsed / 4e-9) - 0.02 * exp(-$elapsed / 15e-9)}
+}
+
+# Last time before the end of the scan that the shape lies outside a band around a level, by a
+# backward scan in 10 ps steps and a bisection, in ns after the step.
+proc band_exit_ns {shape level end} {
+    set band [expr {1e-3 * abs($level)}]
+    set high $end
+    set low [expr {$end - 1e-11}]
+    while {abs([{*}$shape $low] - $level) < $band} {
         set high $low
-        set low [expr {$low - 1e-12}]
+        set low [expr {$low - 1e-11}]
     }
     for {set round 0} {$round < 60} {incr round} {
         set middle [expr {($low + $high) / 2}]
-        if {abs([ringing_value [expr {$middle - $step}]] - $final_value) < $band} {
+        if {abs([{*}$shape $middle] - $level) < $band} {
             set high $middle
         } else {
             set low $middle
         }
     }
-    return [expr {($low - $step) * 1e9}]
+    return [expr {$low * 1e9}]
+}
+
+# Exact settling against the final level, and what a band around the value at the read instant
+# would have given.
+proc exact_settle_ns {shape} {
+    band_exit_ns $shape [{*}$shape 1.0] 300e-9
+}
+
+proc read_instant_ns {shape read} {
+    band_exit_ns $shape [{*}$shape $read] $read
 }
 
 # Loop gain of a DC gain over real poles (Hz), at frequency f, as {re im}.
@@ -243,71 +265,100 @@ proc startup_rows {tau_common tau_current current_final} {
 set tau 5e-9
 
 test settle-1.1 {first-order step settles to 0.1% in tau ln(1000)} -body {
-    lassign [first_order 0 400e-9 300e-9 0 1 $tau] times values
-    set settle_ns [measure::settle_ns $times $values 300e-9 396e-9]
-    list [near $settle_ns [first_order_ns 0 1 $tau 96e-9] 0.01] [near $settle_ns [expr {$tau * log(1000) * 1e9}] 0.01]
-} -result {ok ok}
+    lassign [settle_runs [list first_order 0 1 $tau 0] 300e-9 400e-9] times values held_times held_values
+    near [measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values] [expr {$tau * log(1000) * 1e9}] 0.01
+} -result ok
 
 test settle-1.2 {a step that starts late adds its delay} -body {
-    lassign [first_order 0 400e-9 300e-9 0 1 $tau 12e-9] times values
-    near [measure::settle_ns $times $values 300e-9 396e-9] [expr {12 + [first_order_ns 0 1 $tau 84e-9]}] 0.01
+    lassign [settle_runs [list first_order 0 1 $tau 12e-9] 300e-9 400e-9] times values held_times held_values
+    near [measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values] [expr {12 + $tau * log(1000) * 1e9}] 0.01
 } -result ok
 
 test settle-1.3 {a falling step to a negative level takes the band from its magnitude} -body {
-    lassign [first_order 0 400e-9 300e-9 0.5 -1 $tau] times values
-    set settle_ns [measure::settle_ns $times $values 300e-9 396e-9]
-    list [near $settle_ns [first_order_ns 0.5 -1 $tau 96e-9] 0.01] [near $settle_ns [expr {$tau * log(2000) * 1e9}] 0.01]
-} -result {ok ok}
+    lassign [settle_runs [list first_order 0.5 -1 $tau 0] 300e-9 400e-9] times values held_times held_values
+    near [measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values] [expr {$tau * log(2000) * 1e9}] 0.01
+} -result ok
 
 test settle-1.4 {a ringing step settles at its last band crossing, not its first} -body {
-    set times {}
-    set values {}
-    for {set index 0} {$index <= 4000} {incr index} {
-        set time [expr {$index * 0.1e-9}]
-        lappend times $time
-        lappend values [ringing_value [expr {$time - 300e-9}]]
-    }
-    set expected [ringing_settle_ns 300e-9 396e-9]
-    set final_value [ringing_value 96e-9]
+    lassign [settle_runs ringing_value 300e-9 400e-9] times values held_times held_values
+    set expected [exact_settle_ns ringing_value]
     set first 0.0
-    while {abs([ringing_value [expr {$first * 1e-9}]] - $final_value) > 1e-3 * $final_value} {
+    while {abs([ringing_value [expr {$first * 1e-9}]] - 1) > 1e-3} {
         set first [expr {$first + 0.01}]
     }
     if {$expected - $first < 20} {
         return "test case rings too little: first crossing $first ns, last $expected ns"
     }
-    near [measure::settle_ns $times $values 300e-9 396e-9] $expected 0.02
+    near [measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values] $expected 0.02
 } -result ok
 
-test settle-1.5 {an output that never settles fails} -body {
-    set times {}
-    set values {}
-    for {set index 0} {$index <= 4000} {incr index} {
-        set time [expr {$index * 0.1e-9}]
-        lappend times $time
-        lappend values [expr {1 + 0.1 * sin(2 * $::pi * 100e6 * $time)}]
-    }
-    message_of {measure::settle_ns $times $values 300e-9 396e-9}
+proc oscillation {elapsed} {
+    expr {1 + 0.1 * sin(2 * $::pi * 100e6 * $elapsed)}
+}
+
+test settle-1.5 {an output that still moves at the end of the held run fails} -body {
+    lassign [settle_runs oscillation 300e-9 400e-9] times values held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
 } -match glob -result {*never settles*}
 
 test settle-1.6 {an output already inside the band has no crossing and fails} -body {
-    lassign [first_order 0 400e-9 300e-9 1 0 $tau] times values
-    message_of {measure::settle_ns $times $values 300e-9 396e-9}
+    lassign [settle_runs [list first_order 1 0 $tau 0] 300e-9 400e-9] times values held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
 } -match glob -result {*no crossing*}
 
-test settle-1.7 {a final value of zero fails} -body {
-    lassign [first_order 0 400e-9 300e-9 0 0 $tau] times values
-    message_of {measure::settle_ns $times $values 300e-9 396e-9}
+test settle-1.7 {a settled value of zero fails} -body {
+    lassign [settle_runs [list first_order 0 0 $tau 0] 300e-9 400e-9] times values held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
 } -match glob -result {*band is empty*}
 
-test settle-1.8 {a record that ends before the final instant fails} -body {
-    lassign [first_order 0 390e-9 300e-9 0 1 $tau] times values
-    message_of {measure::settle_ns $times $values 300e-9 396e-9}
-} -match glob -result {*outside the record*}
+test settle-1.8 {a held run that ends less than 100 ns after the read instant fails} -body {
+    set shape [list first_order 0 1 $tau 0]
+    lassign [sampled $shape 300e-9 400e-9] times values
+    lassign [sampled $shape 300e-9 480e-9] held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
+} -match glob -result {*held run ends*}
 
-test settle-1.9 {a scale that does not rise fails} -body {
-    message_of {measure::settle_ns {0 1e-9 1e-9 2e-9} {0 1 1 1} 0 2e-9}
-} -match glob -result {*does not rise*}
+test settle-1.9 {a scale that does not rise fails, in either run} -body {
+    lassign [settle_runs [list first_order 0 1 $tau 0] 300e-9 400e-9] times values held_times held_values
+    list [message_of {measure::settle_ns {0 1e-9 1e-9 2e-9} {0 1 1 1} 0 2e-9 $held_times $held_values}] \
+        [message_of {measure::settle_ns $times $values 300e-9 396e-9 [lreplace $held_times 5 5 0.3e-9] $held_values}]
+} -match glob -result {{*does not rise*} {*does not rise*}}
+
+# At the 10 MS/s read instant the tail still moves 0.07 mV/ns. A band around the value there gives
+# about 35.5 ns, under the read window and the stretch row's 40 ns, and the true figure is 45.2 ns.
+test settle-1.10 {a tail still moving at the read instant reads its true settling} -body {
+    lassign [settle_runs doublet 150e-9 200e-9] times values held_times held_values
+    set expected [exact_settle_ns doublet]
+    set at_read [read_instant_ns doublet 47e-9]
+    if {$at_read > 40 || $expected < 45} {
+        return "test case: $at_read ns at the read instant, $expected ns settled"
+    }
+    near [measure::settle_ns $times $values 150e-9 197e-9 $held_times $held_values] $expected 0.01
+} -result ok
+
+test settle-1.11 {settling past the read instant is the figure, not a failure} -body {
+    lassign [settle_runs [list first_order 0 1 10e-9 0] 150e-9 200e-9] times values held_times held_values
+    near [measure::settle_ns $times $values 150e-9 197e-9 $held_times $held_values] [expr {10 * log(1000)}] 0.01
+} -result ok
+
+# The held run goes on settling while the normal one is read 1% low from 390 ns.
+proc early_edge {elapsed} {
+    set value [first_order 0 1 $::tau 0 $elapsed]
+    expr {$elapsed > 90e-9 ? 0.99 * $value : $value}
+}
+
+test settle-1.12 {a held run that departs from the normal run before the read instant fails} -body {
+    lassign [sampled early_edge 300e-9 400e-9] times values
+    lassign [sampled [list first_order 0 1 $tau 0] 300e-9 700e-9] held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
+} -match glob -result {*departs*}
+
+test settle-1.13 {a normal run that ends before the read instant fails} -body {
+    set shape [list first_order 0 1 $tau 0]
+    lassign [sampled $shape 300e-9 390e-9] times values
+    lassign [sampled $shape 300e-9 700e-9] held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
+} -match glob -result {*before the read instant*}
 
 # POWER
 test power-1.1 {mean of a ramp over a window that starts and ends between points} -body {
@@ -874,27 +925,43 @@ test out_swing-1.2 {mid-swing alone fails} -body {
 } -result refused
 
 # COMMAND LINE
-test cli-1.1 {settle bench prints settling and power} -body {
-    lassign [first_order 0 400e-9 300e-9 0 1 $tau] times values
-    set rows {}
-    foreach time $times value $values {
-        lappend rows [list $time $value 4.2e-3]
-    }
-    lassign [run_measure settle [write_table settle.txt {time vd psup} $rows]] status output
-    set values [figures $output]
-    list $status [dict keys $values] [near [dict get $values settle_ns] [first_order_ns 0 1 $tau 96e-9] 0.01] \
-        [near [dict get $values power_mw] 4.2 1e-9]
-} -result {0 {settle_ns power_mw} ok ok}
-
-test cli-1.2 {settle_fast bench uses its own window} -body {
-    lassign [first_order 0 200e-9 150e-9 0 1 $tau] times values
+proc held_file {name times values} {
     set rows {}
     foreach time $times value $values {
         lappend rows [list $time $value]
     }
-    lassign [run_measure settle_fast [write_table settle_fast.txt {time vd} $rows]] status output
-    list $status [near [dict get [figures $output] settle_ns] [first_order_ns 0 1 $tau 47e-9] 0.01]
+    return [write_table $name {time vd} $rows]
+}
+
+test cli-1.1 {settle bench prints settling and power} -body {
+    lassign [settle_runs [list first_order 0 1 $tau 0] 300e-9 400e-9] times values held_times held_values
+    set rows {}
+    foreach time $times value $values {
+        lappend rows [list $time $value 4.2e-3]
+    }
+    lassign [run_measure settle [write_table settle.txt {time vd psup} $rows] [held_file settle_held.txt $held_times $held_values]] status output
+    set values [figures $output]
+    list $status [dict keys $values] [near [dict get $values settle_ns] [expr {$tau * log(1000) * 1e9}] 0.01] \
+        [near [dict get $values power_mw] 4.2 1e-9]
+} -result {0 {settle_ns power_mw} ok ok}
+
+test cli-1.2 {settle_fast bench uses its own step and read instant} -body {
+    lassign [settle_runs doublet 150e-9 200e-9] times values held_times held_values
+    lassign [run_measure settle_fast [held_file fast.txt $times $values] [held_file fast_held.txt $held_times $held_values]] status output
+    list $status [near [dict get [figures $output] settle_ns] [exact_settle_ns doublet] 0.01]
 } -result {0 ok}
+
+test cli-1.2.1 {settle benches refuse one file, and a held run with the normal run's columns} -body {
+    lassign [settle_runs [list first_order 0 1 $tau 0] 300e-9 400e-9] times values held_times held_values
+    set rows {}
+    foreach time $held_times value $held_values {
+        lappend rows [list $time $value 4.2e-3]
+    }
+    set normal [write_table settle_normal.txt {time vd psup} [lrange $rows 0 4000]]
+    list [refused [run_measure settle $normal] {*normal and the held run*}] \
+        [refused [run_measure settle_fast [held_file one.txt $times $values]] {*normal and the held run*}] \
+        [refused [run_measure settle $normal [write_table settle_wide.txt {time vd psup} $rows]] {*columns are*}]
+} -result {refused refused refused}
 
 test cli-1.3 {default files come from SIGNOFF_DIR} -body {
     set folder [file join $::scratch run]
@@ -945,10 +1012,10 @@ set headers {
     supply_vcm  {time vd vc}
 }
 
-# The loop bench takes pairs, start-up two cases and the output-swing bench at least two swings,
-# so each gets the bad file twice. The vcm and supply-step bench takes its five runs.
+# The settle benches and the loop bench take pairs, start-up two cases and the output-swing bench
+# at least two swings, so each gets the bad file twice. The vcm and supply-step bench takes its five runs.
 proc bad_run {name path} {
-    if {$name in {loop startup out_swing}} {
+    if {$name in {settle settle_fast loop startup out_swing}} {
         return [run_measure $name $path $path]
     }
     if {$name eq "supply_vcm"} {
@@ -994,7 +1061,8 @@ test garbled-short-row {a row cut short fails} -body {
 } -result refused
 
 test garbled-truncated {a file cut inside a number fails} -body {
-    refused [run_measure settle_fast [file join $cases settle_truncated.txt]] {*not a finite number*}
+    set truncated [file join $cases settle_truncated.txt]
+    refused [run_measure settle_fast $truncated $truncated] {*not a finite number*}
 } -result refused
 
 test garbled-log {an ngspice log in place of a table fails} -body {

@@ -78,7 +78,7 @@ The benches' decks print no figures of their own. Each writes the vectors that i
 
 | Measurement | Rule |
 |---|---|
-| settling | last crossing of a band of 0.1% of the value at the final instant, with the output inside the band at a simulated point before that instant |
+| settling | last crossing of a band of 0.1% of the settled value, which is the end of a second run of the same step with the amplify phase held on from just before the read instant. The held run must match the normal run up to the read instant and stop moving over its last 100 ns, and the figure may lie past the read instant |
 | power | trapezoidal mean of the supply power over the window |
 | gain and offset | line through two CDS points, with the gain error taken against the bench's nominal gain of 2 |
 | phase margin and crossover | loop gain from Middlebrook's double injection, T = (tv ti - 1) / (tv + ti + 2), read at its first falling unity crossing with the phase unwrapped from the low-frequency end (a loop with positive feedback at low frequency reads -180 deg) |
