@@ -22,9 +22,28 @@ The intermediate `meas` results that the old decks printed under their own names
 
 The planted Miller fault (tests/faults/miller_wrong_side.patch) was applied to a copy of the project, drawn and extracted, and the loop bench run at tt through the script: the phase margin reads -97.5 deg and the row misses, as it must. Three more runs went through the script: `loop` at the crossing corner ff_hot_lowsupply through crossings/crossings.toml (61.27 deg worst), `settle` at ss_hot (68.656 ns against 68.659 ns in the README's sign-off table) and `settle_fast` at ff_hot (46.338 ns against 46.339 ns). No other corner was run, and no whole sign-off run was made.
 
-## Settling that never ends
+## Settling against the settled value
 
-The band is taken around the value at the final instant, so every record crosses it at the latest just before that instant. An output that is still moving (a ramp or a sustained oscillation) would otherwise read close to the whole window as its settling time. The script fails the measurement when the output is inside the band at no simulated point before the final instant. The closest case met so far is `settle_fast` at ff_hot (46.3 ns of a 47 ns window), which still has seven simulated points inside the band before the final instant.
+The settle decks run the full-scale step twice. The first run is the bench as it always was, and gives the power and the model bench's pin record. The second repeats it, stops 1 ns before the read instant (396 ns, or 197 ns in the 10 MS/s timing), holds every phase and pixel control at its level there, and runs on to 400 ns after the step. The script takes the settled value from the end of the held run, sets the 0.1% band around it, and gives the last crossing of that band in the held run. It fails the measurement when the two runs differ by more than a tenth of the band up to the read instant, or when the held output still moves by more than a tenth of the band over its last 100 ns.
+
+We changed the rule because the old band was centred on the value at the read instant. In the 10 MS/s timing the output still moves there, so the band followed the output and the figure stayed inside the 47 ns window whatever the true settling was. The 5 MS/s figures changed little, because the output has stopped by 396 ns. tests/test_measure.tcl has a case with a 2% tail of 15 ns that the old rule read as 35.5 ns and that settles in 45.2 ns.
+
+We ran both benches at the five corners with `signoff sim signoff/wrac.toml settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` (and the same for `settle_fast`) at commit cb60d7a, after `make layout`, so the OTA core was its extracted layout and the sampler and the bias tree were schematics. The old figures are the old rule applied to the same normal runs.
+
+| Corner | `settle`, old rule | `settle`, settled value | `settle_fast`, old rule | `settle_fast`, settled value |
+|---|---|---|---|---|
+| tt | 51.79 ns | 51.78 ns | 43.85 ns | 51.86 ns |
+| ss_cold | 53.04 ns | 52.87 ns | 44.15 ns | 53.40 ns |
+| ss_hot | 68.66 ns | 69.20 ns | 45.96 ns | 69.03 ns |
+| ff_cold | 50.34 ns | 50.44 ns | 43.67 ns | 50.15 ns |
+| ff_hot | 68.29 ns | 69.18 ns | 46.34 ns | 68.01 ns |
+
+The `settle` row is still met (69.20 ns at ss_hot against 80 ns). The stretch row for 10 MS/s is now missed by 10 to 29 ns, where it read as missed by 3.7 to 6.3 ns before. At the 10 MS/s read instant the output still lies 1.6 to 11.7 mV short of its settled value.
+
+Two points about the held run:
+
+- ngspice logs the stop as "Too many iterations without convergence". The run then resumes and reaches its end, and the held record shows no step at the stop.
+- At ff_hot the held output rises by about 10 uV in its last 100 ns, against a band of about 1 mV. The phases are held far longer than the channel ever holds them, so a slow leak at 85 C is expected there. The other corners move by under 0.1 uV.
 
 ## Power-down, over-range and supply benches
 
