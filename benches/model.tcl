@@ -19,7 +19,9 @@ cd $dir
 
 # DECKS
 # A bench deck with its includes inlined, the cells dropped and the corner's header and netlist in
-# their place.
+# their place. The header's parameters are repeated after the deck, because ngspice keeps the last
+# value of a parameter and every deck sets its own vdd=1.8. Each run prints the supply that its
+# vsup source holds, which must be the corner's.
 proc inline {path cells} {
     set channel [open $path]
     set lines [split [read $channel] "\n"]
@@ -45,12 +47,34 @@ proc inline {path cells} {
     return $body
 }
 
+proc corner_parameters {} {
+    global env
+    set channel [open $env(SIGNOFF_HEADER)]
+    set parameters {}
+    foreach line [split [read $channel] "\n"] {
+        if {[string match -nocase ".param *" [string trim $line]]} { lappend parameters [string trim $line] }
+    }
+    close $channel
+    if {![regexp -line -nocase {^\.param\s+vdd\s*=} [join $parameters "\n"]]} {
+        fail "$env(SIGNOFF_HEADER) sets no vdd"
+    }
+    return $parameters
+}
+
 proc run_deck {name deck} {
     global root cells dir env
     set lines [inline [file join $root $deck] $cells]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        lappend body $line
+        if {[string tolower [string trim $line]] eq ".control"} {
+            lappend body "let run_supply_v = @vsup\[dc\]" "print run_supply_v"
+        }
+    }
     set text [lindex $lines 0]
     append text "\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
-    append text [join [lrange $lines 1 end] "\n"] "\n.end\n"
+    append text [join $body "\n"] "\n"
+    append text [join [corner_parameters] "\n"] "\n.end\n"
     set channel [open [file join $dir $name.spice] w]
     puts $channel $text
     close $channel
@@ -67,6 +91,13 @@ proc run_deck {name deck} {
     set figures [dict create]
     foreach {all key value} [regexp -all -line -inline {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $log] {
         dict set figures $key $value
+    }
+
+    # SUPPLY OF THE RUN
+    set supply [figure $figures run_supply_v]
+    puts [format "${name}_vdd_v = %.4f" $supply]
+    if {abs($supply - $env(SIGNOFF_VDD)) > 1e-6} {
+        fail "$deck ran at $supply V, not at the corner's $env(SIGNOFF_VDD) V"
     }
     return $figures
 }
