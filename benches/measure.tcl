@@ -18,6 +18,7 @@ proc measure::finite {value} {
 
 # A table is what ngspice's wrdata writes with wr_singlescale and wr_vecnames set: a line of vector
 # names, then one line a point. A complex vector takes two columns (real, imaginary) under its name.
+# A time or frequency scale must rise from line to line.
 proc measure::read_table {path names} {
     if {![file isfile $path]} {
         fail "$path: no such file"
@@ -49,6 +50,10 @@ proc measure::read_table {path names} {
                 fail "$path: line $number: '$value' is not a finite number"
             }
             lset columns $index end+1 [expr {double($value)}]
+        }
+        if {[lindex $names 0] in {time frequency} && $number > 2
+                && [lindex $columns 0 end] <= [lindex $columns 0 end-1]} {
+            fail "$path: line $number: the [lindex $names 0] [lindex $fields 0] does not rise"
         }
     }
     return $columns

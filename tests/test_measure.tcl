@@ -532,6 +532,142 @@ test loop-curve-1.2 {loop gain curve: a missing file, a garbled file or two file
         [refused [run_measure loop_curve] {*expected 1*}]
 } -result {refused refused refused refused}
 
+# LOOP GAIN BEHIND AN IMPEDANCE RATIO
+# With tv = ti the double-injection formula equals simpler wrong ones, so these cases put a known
+# loop T behind an impedance ratio r: tv = T (1 + r) + r and ti = T (1 + 1/r) + 1/r.
+proc rational_gain {gain zeros poles f} {
+    lassign [poles_gain $gain $poles $f] re im
+    foreach zero $zeros {
+        set b [expr {$f / $zero}]
+        lassign [list [expr {$re - $im * $b}] [expr {$im + $re * $b}]] re im
+    }
+    return [list $re $im]
+}
+
+proc rational_phase {zeros poles f} {
+    set degrees [poles_phase $poles $f]
+    foreach zero $zeros {
+        set degrees [expr {$degrees + atan($f / $zero) * 180 / $::pi}]
+    }
+    return $degrees
+}
+
+proc ratio_columns {gain zeros poles ratio {per_decade 20}} {
+    set columns [lrepeat 5 {}]
+    for {set index 0} {$index <= 7 * $per_decade} {incr index} {
+        set f [expr {1e3 * pow(10, double($index) / $per_decade)}]
+        lassign [rational_gain $gain $zeros $poles $f] re im
+        lset columns 0 end+1 $f
+        lset columns 1 end+1 [expr {$re * (1 + $ratio) + $ratio}]
+        lset columns 2 end+1 [expr {$im * (1 + $ratio)}]
+        lset columns 3 end+1 [expr {$re * (1 + 1.0 / $ratio) + 1.0 / $ratio}]
+        lset columns 4 end+1 [expr {$im * (1 + 1.0 / $ratio)}]
+    }
+    return $columns
+}
+
+proc ratio_file {name gain zeros poles ratio} {
+    lassign [ratio_columns $gain $zeros $poles $ratio] freqs tv_re tv_im ti_re ti_im
+    set rows {}
+    foreach f $freqs a $tv_re b $tv_im c $ti_re d $ti_im {
+        lappend rows [list $f $a $b $c $d]
+    }
+    return [write_table $name {frequency tv tv ti ti} $rows]
+}
+
+# Falling unity crossings of the analytic loop, from a scan of 2000 points a decade and a
+# bisection, each with its margin.
+proc falling_crossings {gain zeros poles} {
+    set found {}
+    set previous [magnitude [rational_gain $gain $zeros $poles 1e3]]
+    for {set index 1} {$index <= 14000} {incr index} {
+        set f [expr {1e3 * pow(10, $index / 2000.0)}]
+        set current [magnitude [rational_gain $gain $zeros $poles $f]]
+        if {$previous > 1 && $current <= 1} {
+            set low [expr {1e3 * pow(10, ($index - 1) / 2000.0)}]
+            set high $f
+            for {set round 0} {$round < 100} {incr round} {
+                set middle [expr {sqrt($low * $high)}]
+                if {[magnitude [rational_gain $gain $zeros $poles $middle]] > 1} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            lappend found $low [expr {180 + [rational_phase $zeros $poles $low]}]
+        }
+        set previous $current
+    }
+    return $found
+}
+
+test loop-2.1 {two-pole loop behind a ratio of 4: margin, DC gain and crossover} -body {
+    lassign [falling_crossings 1000 {} {1e4 20e6}] unity expected
+    lassign [measure::loop_margin {*}[ratio_columns 1000 {} {1e4 20e6} 4.0]] margin dc_gain found
+    list [near $margin $expected 0.5] [near $dc_gain [expr {20 * log10([magnitude [poles_gain 1000 {1e4 20e6} 1e3]])}] 1e-9] \
+        [near [expr {$found / $unity}] 1 0.01]
+} -result {ok ok ok}
+
+test loop-2.2 {a lower-margin loop behind a ratio of 0.2} -body {
+    set poles {3e4 8e6 30e6}
+    lassign [falling_crossings 300 {} $poles] unity expected
+    lassign [measure::loop_margin {*}[ratio_columns 300 {} $poles 0.2]] margin dc_gain found
+    list [expr {$expected < 45}] [near $margin $expected 0.5] [near [expr {$found / $unity}] 1 0.01]
+} -result {1 ok ok}
+
+# T = 1000 (1 + jf/10 MHz)^2 / ((1 + jf/1 kHz) (1 + jf/1 GHz)^3) falls through one near 1 MHz,
+# rises through it near 100 MHz and falls again near 3 GHz with far less margin.
+test loop-2.3 {of two falling unity crossings the first one counts} -body {
+    set zeros {1e7 1e7}
+    set poles {1e3 1e9 1e9 1e9}
+    set crossings [falling_crossings 1000 $zeros $poles]
+    if {[llength $crossings] != 4 || [lindex $crossings 1] - [lindex $crossings 3] < 20} {
+        return "test case: falling crossings and margins $crossings"
+    }
+    lassign $crossings unity expected
+    set result {}
+    foreach ratio {1.0 3.0} {
+        lassign [measure::loop_margin {*}[ratio_columns 1000 $zeros $poles $ratio 100]] margin - found
+        lappend result [near $margin $expected 0.5] [near [expr {$found / $unity}] 1 0.01]
+    }
+    set result
+} -result {ok ok ok ok}
+
+test loop-2.4 {loop bench on files behind unequal ratios, in both orders} -body {
+    set first [ratio_file loop_ratio_a.txt 1000 {} {1e4 20e6} 5.0]
+    set second [ratio_file loop_ratio_b.txt 300 {} {1e4 40e6} 0.3]
+    lassign [falling_crossings 1000 {} {1e4 20e6}] - first_margin
+    lassign [falling_crossings 300 {} {1e4 40e6}] - second_margin
+    lassign [run_measure loop $first $second $second $first] status output
+    set margins {}
+    foreach {name value} [figures $output] {
+        if {$name eq "pm_deg"} {
+            lappend margins $value
+        }
+    }
+    set result [list $status]
+    foreach value $margins expected [list $first_margin $second_margin $second_margin $first_margin] {
+        lappend result [near $value $expected 0.5]
+    }
+    set result
+} -result {0 ok ok ok ok}
+
+test loop-curve-2.1 {loop gain curve behind a ratio of 0.25 draws T itself} -body {
+    set poles {1e4 3e6 3e6}
+    lassign [run_measure loop_curve [ratio_file curve_ratio.txt 1000 {} $poles 0.25]] status output
+    lassign [curve_points $output] header points
+    set worst 0.0
+    foreach point $points {
+        lassign $point f gain degrees
+        set expected [magnitude [poles_gain 1000 $poles $f]]
+        if {$expected < 1e-6} {
+            continue
+        }
+        set worst [expr {max($worst, abs($gain / $expected - 1), abs($degrees - [poles_phase $poles $f]) / 180)}]
+    }
+    list $status [near $worst 0 1e-6]
+} -result {0 ok}
+
 test loop-1.8 {an odd number of loop files fails} -body {
     refused [run_measure loop [loop_file loop_odd.txt 1000 {1e4 20e6}]] {*pairs*}
 } -result refused
@@ -1046,6 +1182,19 @@ foreach {name header} $headers {
         set path [write_text nan_$name.txt " [join $header {  }]\n [join $row {  }]\n [join $row {  }]\n"]
         refused [bad_run $name $path] {*not a finite number*}
     } -result refused
+
+    if {[lindex $header 0] in {time frequency}} {
+        foreach {case times} {repeated {1.0 2.0 2.0 3.0} falling {1.0 2.0 1.5 3.0} word {1.0 2.0 2.5x 3.0}} {
+            test scale-$case-$name "$name: a $case [lindex $header 0] fails" -body {
+                set lines [list " [join $header {  }]"]
+                foreach time $times {
+                    lappend lines " [join [concat [list $time] [lrepeat [expr {[llength $header] - 1}] 0.5]] {  }]"
+                }
+                set expected [expr {$case eq "word" ? "*not a finite number*" : "*line 4: the [lindex $header 0] * does not rise*"}]
+                refused [bad_run $name [write_text scale_${case}_$name.txt "[join $lines \n]\n"]] $expected
+            } -result refused
+        }
+    }
 
     test header-$name "$name: other columns fail" -body {
         set path [write_text header_$name.txt " [join [lreverse $header] {  }]\n [join [lrepeat [llength $header] 1.0] {  }]\n"]
