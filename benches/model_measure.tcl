@@ -1,17 +1,32 @@
 # WRDATA FILES
 # ngspice writes a scale column before each vector. Rows come back as the scale and the vectors.
+# Every word must be a finite number, the scale columns of a row must agree, and the scale must rise.
+proc finite_number {word} {
+    if {![string is double -strict $word]} { return 0 }
+    if {[catch {expr {abs($word) < Inf}} bounded]} { return 0 }
+    return $bounded
+}
+
 proc read_vectors {path count} {
     if {![file readable $path]} { error "missing $path" }
     set channel [open $path]
     set rows {}
+    set number 0
     while {[gets $channel line] >= 0} {
+        incr number
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} continue
         if {[llength $words] != 2 * $count} { error "$path: expected [expr {2 * $count}] columns, found [llength $words]" }
+        foreach word $words {
+            if {![finite_number $word]} { error "$path: line $number: not a number: $word" }
+        }
         set row [list [lindex $words 0]]
         foreach {scale value} $words {
-            if {![string is double -strict $value]} { error "$path: not a number: $value" }
+            if {$scale != [lindex $words 0]} { error "$path: line $number: the scale columns differ ($scale, [lindex $words 0])" }
             lappend row $value
+        }
+        if {[llength $rows] > 0 && [lindex $row 0] <= [lindex $rows end 0]} {
+            error "$path: line $number: the scale [lindex $row 0] does not rise"
         }
         lappend rows $row
     }

@@ -37,6 +37,30 @@ test read-columns "a record with a cut row fails" -body {
     read_vectors [write_file cut.txt " 0 1 0 2\n 1e-9 3\n"] 2
 } -returnCodes error -match glob -result "*expected 4 columns*"
 
+test read-scale-word "a word in a scale column fails" -body {
+    read_vectors [write_file scale_word.txt " 0 1 0 2\n 1e-9x 3 1e-9 4\n"] 2
+} -returnCodes error -match glob -result "*line 2: not a number: 1e-9x*"
+
+test read-scale-nan "a NaN in a scale column fails" -body {
+    read_vectors [write_file scale_nan.txt " 0 1 0 2\n nan 3 nan 4\n"] 2
+} -returnCodes error -match glob -result "*not a number: nan*"
+
+test read-value-inf "an infinite value fails" -body {
+    read_vectors [write_file value_inf.txt " 0 1 0 2\n 1e-9 inf 1e-9 4\n"] 2
+} -returnCodes error -match glob -result "*not a number: inf*"
+
+test read-scale-repeated "a repeated time fails" -body {
+    read_vectors [write_file scale_repeated.txt " 0 1 0 2\n 1e-9 3 1e-9 4\n 1e-9 5 1e-9 6\n"] 2
+} -returnCodes error -match glob -result "*line 3: the scale 1e-9 does not rise*"
+
+test read-scale-falling "a time that falls fails" -body {
+    read_vectors [write_file scale_falling.txt " 0 1 0 2\n 2e-9 3 2e-9 4\n 1e-9 5 1e-9 6\n"] 2
+} -returnCodes error -match glob -result "*line 3: the scale 1e-9 does not rise*"
+
+test read-scale-differs "scale columns that disagree fail" -body {
+    read_vectors [write_file scale_differs.txt " 0 1 0 2\n 1e-9 3 2e-9 4\n"] 2
+} -returnCodes error -match glob -result "*line 2: the scale columns differ*"
+
 test read-empty "a record of one row fails" -body {
     read_vectors [write_file short.txt " 0 1 0 2\n"] 2
 } -returnCodes error -match glob -result "*no waveform*"
