@@ -14,22 +14,32 @@ if {[catch {exec iverilog -g2012 -I [file join $root model] -o [file join $work 
 }
 
 # Runs one case and returns its exit status and output.
-proc run_case {name params} {
+proc run_case {name params args} {
     global work
-    set status [catch {exec vvp -n [file join $work model_tb.vvp] +case=$name +wrac_params=$params 2>@1} output]
+    set status [catch {exec vvp -n [file join $work model_tb.vvp] +case=$name +wrac_params=$params {*}$args 2>@1} output]
     return [list $status $output]
 }
 
 # GOOD PARAMETERS
-foreach {name params} {
-    ideal ideal.txt
-    finite_gain finite_gain.txt
-    slew slew.txt
-    enable ideal.txt
-    supply supply.txt
+foreach {name params plusargs} {
+    ideal ideal.txt {}
+    finite_gain finite_gain.txt {}
+    slew slew.txt {}
+    enable ideal.txt {}
+    supply supply.txt {}
+    clamp_edge ideal.txt {}
+    sample_plus sample_plus.txt {}
+    sample_minus sample_minus.txt {}
+    supply_cm supply_cm.txt {}
+    cm_step cm_step.txt {}
+    zero_left zero_left.txt {}
+    zero_right zero_right.txt {}
+    in_cap in_cap.txt {}
+    noise_banks noise_banks.txt {+wrac_noise=1 +wrac_seed=7}
+    noise_ota noise_ota.txt {+wrac_noise=1 +wrac_seed=11}
 } {
     test model-$name "model case $name" -body {
-        lassign [run_case $name [file join $cases $params]] status output
+        lassign [run_case $name [file join $cases $params] {*}$plusargs] status output
         if {$status != 0 || ![string match "*case $name passed*" $output]} { return $output }
         return ok
     } -result ok
