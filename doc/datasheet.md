@@ -130,46 +130,48 @@ The `model` bench (benches/model.tcl, a command bench of signoff/wrac.toml) take
 | `noise_ota` | sigma_ota | reset-phase held noise and amplify-phase noise of benches/noise.spice at the corner's temperature, without the banks' kT/C, which the model adds itself |
 | `supply_diff`, `supply_cm` | kd, kc | ac transfer from `vdd` to the differential and common-mode output at 1 MHz in the amplify phase, without mismatch |
 
-The measurements live in benches/model_measure.tcl and are tested with known answers by tests/test_model_measure.tcl. The model itself is tested by tests/model_tb.sv through tests/test_model.tcl: ideal parameters give exactly G (Vreset - Vsignal) at each gain for full-scale and 4 mV inputs, A0 = 1000 gives the expected gain error, a slew-limited step ramps at the set rate, `en` low holds the outputs at ground, a supply step reaches the output through kd, and every kind of bad parameter file stops the run.
+The measurements live in benches/model_measure.tcl and are tested with known answers by tests/test_model_measure.tcl. The model itself is tested by tests/model_tb.sv through tests/test_model.tcl: ideal parameters give exactly G (Vreset - Vsignal) at each gain for full-scale and 4 mV inputs, A0 = 1000 gives the expected gain error with and without Cin, a slew-limited step ramps at the set rate, `en` low holds the outputs at ground, and every kind of bad parameter file stops the run. Further cases hold the samples to the falling early phases and to `vcm` at those edges, ks and qs of both signs to G (ks Vcds - qs), a supply step to kd and kc, the output CM to its tau_cm step, the first nanoseconds of a step to the closed-form response with a zero in either half plane, and the spread of 1000 conversions to the noise sigma above.
 
 ### Agreement with the transistors
 
-The bench then runs the transistor settle deck (benches/settle.spice), replays its recorded pins (`col`, `vcm`, `vdd`, `en`, the gain pins and the phases) into the model through model/replay_tb.sv with the noise off, and prints `error_mv`, the difference of the two differential outputs 80 ns after the amplify edge.
+The bench then runs the transistor settle deck (benches/settle.spice), replays its recorded pins (`col`, `vcm`, `vdd`, `en`, the gain pins and the phases) into the model through model/replay_tb.sv with the noise off, and prints `error_mv`, the difference of the two differential outputs 80 ns after the amplify edge. Every deck that the bench runs gets the corner's parameters after its own, because ngspice keeps the last value of a parameter. The bench prints the supply of each deck (`model_params_vdd_v`, `model_transfer_vdd_v`, `model_noise_vdd_v`, `model_settle_vdd_v`) and stops with an error when one differs from the corner's.
 
 ### Parameters at each corner
 
-The table is printed by `tclsh model/params_table.tcl build/frame/model tt ss_cold ss_hot ff_cold ff_hot` from the parameter files of the model runs that `make frame` made at commit e9c2301 (OTA core extracted, sampler and bias schematic). At ff_cold and ff_hot the amplify-phase loop shows almost no second pole within a factor of 4 of crossover, and the fit puts fp2 and fz together far above it, where they cancel.
+The table is printed by `tclsh model/params_table.tcl build/frame/model tt ss_cold ss_hot ff_cold ff_hot` from the parameter files of the model runs that `signoff sim signoff/wrac.toml model --out build/frame/model --samples 0 -j 2` made at commit 3142450 (the first step of `make frame`, on two cores, with the OTA core extracted and the sampler and bias schematic). Each corner ran at its own supply. At ff_cold and ff_hot the amplify-phase loop shows little of a second pole within a factor of 4 of crossover, and the fit puts fp2 and fz close together well above it, where they nearly cancel. V* moves with the supply and the temperature, from 0.59 V (ss_cold) to 1.17 V (ff_hot).
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | supply (`vdd_nom`) | V | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
 | temperature (`temp_c`) | C | 27 | 0 | 85 | 0 | 85 |
 | bank unit (`unit_cap`) | fF | 499.9 | 564.1 | 564.1 | 439.6 | 439.6 |
-| OTA DC gain A0 (`a0`) | dB | 75.2 | 76.8 | 73.2 | 75.7 | 71.8 |
-| input stray Cin (`in_cap`) | fF | 430.4 | 287.9 | 496.8 | 403.7 | 480.3 |
-| OTA unity-gain frequency fu (`unity_hz`) | MHz | 81.19 | 75.84 | 64.62 | 96.94 | 80.55 |
-| second pole fp2 (`pole2_hz`) | MHz | 118.8 | 129.1 | 151.1 | 2351 | 730.6 |
-| nulling zero fz (`zero_hz`) | MHz | 93.6 | 77.23 | 80.83 | 3279 | 890.3 |
-| slew rate SR (`slew`) | V/us | 205.2 | 245.9 | 122.6 | 245.8 | 137.5 |
-| loop B time constant (`cm_tau`) | ns | 20.74 | 20.36 | 24.26 | 18.8 | 21.69 |
-| V* in reset (`reset_cm`) | V | 0.8491 | 0.7685 | 0.9295 | 0.8278 | 0.9909 |
-| sampled-charge gain ks (`sample_gain`) |  | 0.9988 | 0.9978 | 0.9979 | 0.9985 | 0.9987 |
-| sampled-charge offset qs (`sample_offset`) | mV | 0.08861 | -0.0618 | -0.03648 | 0.02294 | -0.04762 |
-| OTA output noise at gain 2 (`noise_ota`) | uV | 268.2 | 243.4 | 271.3 | 273.6 | 307.7 |
-| vdd to differential output kd (`supply_diff`) | dB | -58.3 | -59.4 | -59.6 | -57.2 | -57.3 |
-| vdd to output CM kc (`supply_cm`) | dB | 2.0 | 1.5 | 1.8 | 2.3 | 2.3 |
+| OTA DC gain A0 (`a0`) | dB | 75.2 | 75.9 | 72.1 | 76.3 | 72.3 |
+| input stray Cin (`in_cap`) | fF | 430.4 | 115 | 479.5 | 425.9 | 420.7 |
+| OTA unity-gain frequency fu (`unity_hz`) | MHz | 81.19 | 65.99 | 61.15 | 97.73 | 80.74 |
+| second pole fp2 (`pole2_hz`) | MHz | 118.8 | 84.63 | 121.3 | 481.4 | 4210 |
+| nulling zero fz (`zero_hz`) | MHz | 93.6 | 69.7 | 80.73 | 439.2 | 2420 |
+| slew rate SR (`slew`) | V/us | 205.2 | 223.6 | 138.5 | 254.4 | 106.2 |
+| loop B time constant (`cm_tau`) | ns | 20.74 | 25.72 | 29.97 | 17.43 | 20.22 |
+| V* in reset (`reset_cm`) | V | 0.8491 | 0.5944 | 0.7513 | 1.01 | 1.172 |
+| sampled-charge gain ks (`sample_gain`) |  | 0.9988 | 0.9975 | 0.9978 | 0.9982 | 0.9985 |
+| sampled-charge offset qs (`sample_offset`) | mV | 0.08861 | -0.06072 | -0.04181 | -0.03941 | -0.05431 |
+| OTA output noise at gain 2 (`noise_ota`) | uV | 268.2 | 236.7 | 266.6 | 276.8 | 309 |
+| vdd to differential output kd (`supply_diff`) | dB | -58.3 | -60.0 | -60.0 | -57.1 | -57.2 |
+| vdd to output CM kc (`supply_cm`) | dB | 2.0 | 0.9 | 1.4 | 2.4 | 2.3 |
 
 ### Agreement at each corner
 
-| Corner | Transistors, V | Model, V | error_mv |
-|---|---|---|---|
-| tt | 1.017670 | 1.018360 | 0.690 |
-| ss_cold | 1.022303 | 1.022518 | 0.216 |
-| ss_hot | 1.024763 | 1.025395 | 0.633 |
-| ff_cold | 1.006643 | 1.006789 | 0.146 |
-| ff_hot | 1.004283 | 1.005000 | 0.718 |
+The table is printed by `tclsh model/agreement_table.tcl build/frame/model tt ss_cold ss_hot ff_cold ff_hot` from the same runs. It gives the supply that the four decks of each run used and the differential outputs 80 ns after the amplify edge, against the 2 mV of the `model` row.
 
-These are the differential outputs 80 ns after the amplify edge in the sign-off run at commit 8b07a5e, against the 2 mV of the `model` row. The model reads high at every corner, by 0.15 to 0.72 mV.
+| Corner | Supply, V | Transistors, V | Model, V | error_mv |
+|---|---|---|---|---|
+| tt | 1.80 | 1.017670 | 1.018360 | 0.690 |
+| ss_cold | 1.62 | 1.014460 | 1.014565 | 0.104 |
+| ss_hot | 1.62 | 1.015503 | 1.016009 | 0.507 |
+| ff_cold | 1.98 | 1.012176 | 1.012935 | 0.759 |
+| ff_hot | 1.98 | 1.012023 | 1.011562 | 0.461 |
+
+The model reads high at four corners and low at ff_hot, by 0.10 to 0.76 mV.
 
 ### Records on the model
 
