@@ -2,7 +2,7 @@
 
 ## What failed
 
-The `model` bench (benches/model.tcl) writes its own copies of four decks (model_params, model_transfer, noise and settle) with the corner's header included at the top. Each deck then sets `.param vdd=1.8` itself, and ngspice keeps the last value of a parameter, so every corner ran at 1.8 V. The settle pins of the ss_cold and ff_hot runs showed `vdd` at 1.8 V. V*, Cin, fp2 and tau_cm in the datasheet were therefore taken at the wrong supply, and the `model` row was never judged at 1.62 V or 1.98 V.
+The `model` bench (benches/model.tcl) writes its own copies of four decks (model_params, model_transfer, noise and settle) with the corner's header included at the top. Each deck then sets `.param vdd=1.8` itself, and ngspice keeps the last value of a parameter, so every corner ran at 1.8 V. The settle pins of a run at ss_cold showed `vdd` at 1.8 V. V*, Cin, fp2 and tau_cm in the datasheet were therefore taken at the wrong supply, and the `model` row was never judged at 1.62 V or 1.98 V.
 
 ## Fix
 
