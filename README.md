@@ -53,7 +53,7 @@ The table below is the report of `signoff run signoff/wrac.toml` at commit 7e94a
 | full-scale differential error in the small-CDS record, same bound as the function row | at most 2 | 0.67464 | %FS | ss_hot | 0.056465 | 0.67464 | met on the schematic |
 | largest gate-to-source or gate-to-drain voltage of the boosted column switches and crowbar, full-scale and dark cycles at a 1.6 V reset level; the devices are rated for 1.98 V | at most 1.98 | 1.8278 | V | ff_cold | 1.4558 | 1.8278 | met on the schematic |
 
-Every row of the specification is met, the model row included: the real-number model (model/wrac.sv) takes its parameters from the channel at each corner and agrees with the transistors within 0.72 mV at 80 ns after the amplify edge (ff_hot). The stretch row for 10 MS/s settling is missed (46.3 ns against 40 ns) and gates nothing. The drawn blocks have their own configurations: `signoff run signoff/wrac_cmff.toml` passes DRC, LVS and its stage-1 gain row (at least 37.8 dB), and catches the planted layout fault. `signoff run signoff/wrac_out.toml` passes DRC and LVS, and its stage-2 row, the gain lost at full-scale swing, is missed at ss_cold (4.48 dB against 4 dB). Three recorded attempts (note "Stage 2: gain lost at full-scale output swing at ss_cold") met 4 dB only with longer drivers, which broke the channel's noise row, so the row stays in signoff/pending as out of reach with its best figure. The datasheet (doc/datasheet.md) gives each row with its margin, and the shortest bench of each block was also run at the range crossings outside CI (`make crossings`, recorded in "Range crossings").
+Every row of the specification is met, the model row included: the real-number model (model/wrac.sv) takes its parameters from the channel at each corner and agrees with the transistors within 0.72 mV at 80 ns after the amplify edge (ff_hot). The stretch row for 10 MS/s settling is missed (46.3 ns against 40 ns) and gates nothing. The drawn blocks have their own configurations: `signoff run signoff/wrac_cmff.toml` passes DRC, LVS and its stage-1 gain row (at least 37.8 dB), and catches the planted layout fault. `signoff run signoff/wrac_out.toml` passes DRC and LVS, and its stage-2 row, the gain lost at full-scale swing, is missed at ss_cold (4.48 dB against 4 dB). Three recorded attempts (doc/records/swing-attempt-1.md to swing-attempt-3.md, and the note "Stage 2: gain lost at full-scale output swing at ss_cold") met 4 dB only with longer drivers, which broke the channel's noise row, so the row stays in signoff/pending as out of reach with its best figure. The datasheet (doc/datasheet.md) gives each row with its margin, and the shortest bench of each block was also run at the range crossings outside CI (`make crossings`, recorded in "Range crossings").
 
 ## Use
 
@@ -122,4 +122,4 @@ A measurement that cannot complete (a missing, empty or garbled file, a NaN, no 
 | model/ | the real-number SystemVerilog model of the channel, its replay testbench for the model bench, and the frame record |
 | tests/ | tests of the model, the measurement scripts and the plot and merge scripts, their inputs (tests/cases/), the list of known test misses (misses.txt), and the planted faults (tests/faults/), each a patch that signoff applies to a copy |
 | demo/ | the demo deck and its plot script |
-| doc/ | datasheet, design review, notes on each design failure, and the datasheet plots with their script and deck (doc/plots/) |
+| doc/ | datasheet, design review, notes on each design failure, the records of the attempts on an out-of-reach row (doc/records/), and the datasheet plots with their script and deck (doc/plots/) |
