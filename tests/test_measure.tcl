@@ -324,7 +324,7 @@ test settle-1.9 {a scale that does not rise fails, in either run} -body {
         [message_of {measure::settle_ns $times $values 300e-9 396e-9 [lreplace $held_times 5 5 0.3e-9] $held_values}]
 } -match glob -result {{*does not rise*} {*does not rise*}}
 
-# At the 10 MS/s read instant the tail still moves 0.07 mV/ns. A band around the value there gives
+# At the 10 MS/s read instant the tail still moves 0.06 mV/ns. A band around the value there gives
 # about 35.5 ns, under the read window and the stretch row's 40 ns, and the true figure is 45.2 ns.
 test settle-1.10 {a tail still moving at the read instant reads its true settling} -body {
     lassign [settle_runs doublet 150e-9 200e-9] times values held_times held_values
