@@ -105,24 +105,28 @@ proc message_of {body} {
 }
 
 # WAVEFORM GENERATORS
-proc first_order {start stop step initial swing tau {delay 0}} {
+# A settling case is a shape, a command prefix that takes the time since the step in seconds. Both
+# runs of a bench sample one shape every 0.1 ns, the normal run to its end and the held run 400 ns
+# past the step, as the decks do.
+proc sampled {shape step stop} {
     set times {}
     set values {}
-    set count [expr {round(($stop - $start) / 0.1e-9)}]
+    set count [expr {round($stop / 0.1e-9)}]
     for {set index 0} {$index <= $count} {incr index} {
-        set time [expr {$start + $index * 0.1e-9}]
-        set elapsed [expr {$time - $step - $delay}]
+        set time [expr {$index * 0.1e-9}]
         lappend times $time
-        lappend values [expr {$elapsed <= 0 ? $initial : $initial + $swing * (1 - exp(-$elapsed / $tau))}]
+        lappend values [{*}$shape [expr {$time - $step}]]
     }
     return [list $times $values]
 }
 
-# Exact settling of that step, with the band taken from the value at the final instant.
-proc first_order_ns {initial swing tau window} {
-    set final_value [expr {$initial + $swing * (1 - exp(-$window / $tau))}]
-    set band [expr {1e-3 * abs($final_value)}]
-    return [expr {-$tau * log($band / abs($swing) + exp(-$window / $tau)) * 1e9}]
+proc settle_runs {shape step stop} {
+    return [concat [sampled $shape $step $stop] [sampled $shape $step [expr {$step + 400e-9}]]]
+}
+
+proc first_order {initial swing tau delay elapsed} {
+    set elapsed [expr {$elapsed - $delay}]
+    expr {$elapsed <= 0 ? $initial : $initial + $swing * (1 - exp(-$elapsed / $tau))}
 }
 
 # Underdamped second-order step from 0 to 1 at the step instant.
@@ -136,25 +140,43 @@ proc ringing_value {elapsed} {
     return [expr {1 - exp(-$zeta * $omega * $elapsed) * (cos($damped * $elapsed) + $zeta / sqrt(1 - $zeta * $zeta) * sin($damped * $elapsed))}]
 }
 
-# Last crossing of the 0.1% band of the analytic ringing step, by a backward scan and bisection.
-proc ringing_settle_ns {step final} {
-    set final_value [ringing_value [expr {$final - $step}]]
-    set band [expr {1e-3 * abs($final_value)}]
-    set high $final
-    set low [expr {$final - 1e-12}]
-    while {abs([ringing_value [expr {$low - $step}]] - $final_value) < $band} {
+# A fast step with a 2% tail of 15 ns, from 0 to 1.
+proc doublet {elapsed} {
+    if {$elapsed <= 0} {
+        return 0.0
+    }
+    expr {1 - 0.98 * exp(-$elapsed / 4e-9) - 0.02 * exp(-$elapsed / 15e-9)}
+}
+
+# Last time before the end of the scan that the shape lies outside a band around a level, by a
+# backward scan in 10 ps steps and a bisection, in ns after the step.
+proc band_exit_ns {shape level end} {
+    set band [expr {1e-3 * abs($level)}]
+    set high $end
+    set low [expr {$end - 1e-11}]
+    while {abs([{*}$shape $low] - $level) < $band} {
         set high $low
-        set low [expr {$low - 1e-12}]
+        set low [expr {$low - 1e-11}]
     }
     for {set round 0} {$round < 60} {incr round} {
         set middle [expr {($low + $high) / 2}]
-        if {abs([ringing_value [expr {$middle - $step}]] - $final_value) < $band} {
+        if {abs([{*}$shape $middle] - $level) < $band} {
             set high $middle
         } else {
             set low $middle
         }
     }
-    return [expr {($low - $step) * 1e9}]
+    return [expr {$low * 1e9}]
+}
+
+# Exact settling against the final level, and what a band around the value at the read instant
+# would have given.
+proc exact_settle_ns {shape} {
+    band_exit_ns $shape [{*}$shape 1.0] 300e-9
+}
+
+proc read_instant_ns {shape read} {
+    band_exit_ns $shape [{*}$shape $read] $read
 }
 
 # Loop gain of a DC gain over real poles (Hz), at frequency f, as {re im}.
@@ -243,71 +265,100 @@ proc startup_rows {tau_common tau_current current_final} {
 set tau 5e-9
 
 test settle-1.1 {first-order step settles to 0.1% in tau ln(1000)} -body {
-    lassign [first_order 0 400e-9 300e-9 0 1 $tau] times values
-    set settle_ns [measure::settle_ns $times $values 300e-9 396e-9]
-    list [near $settle_ns [first_order_ns 0 1 $tau 96e-9] 0.01] [near $settle_ns [expr {$tau * log(1000) * 1e9}] 0.01]
-} -result {ok ok}
+    lassign [settle_runs [list first_order 0 1 $tau 0] 300e-9 400e-9] times values held_times held_values
+    near [measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values] [expr {$tau * log(1000) * 1e9}] 0.01
+} -result ok
 
 test settle-1.2 {a step that starts late adds its delay} -body {
-    lassign [first_order 0 400e-9 300e-9 0 1 $tau 12e-9] times values
-    near [measure::settle_ns $times $values 300e-9 396e-9] [expr {12 + [first_order_ns 0 1 $tau 84e-9]}] 0.01
+    lassign [settle_runs [list first_order 0 1 $tau 12e-9] 300e-9 400e-9] times values held_times held_values
+    near [measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values] [expr {12 + $tau * log(1000) * 1e9}] 0.01
 } -result ok
 
 test settle-1.3 {a falling step to a negative level takes the band from its magnitude} -body {
-    lassign [first_order 0 400e-9 300e-9 0.5 -1 $tau] times values
-    set settle_ns [measure::settle_ns $times $values 300e-9 396e-9]
-    list [near $settle_ns [first_order_ns 0.5 -1 $tau 96e-9] 0.01] [near $settle_ns [expr {$tau * log(2000) * 1e9}] 0.01]
-} -result {ok ok}
+    lassign [settle_runs [list first_order 0.5 -1 $tau 0] 300e-9 400e-9] times values held_times held_values
+    near [measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values] [expr {$tau * log(2000) * 1e9}] 0.01
+} -result ok
 
 test settle-1.4 {a ringing step settles at its last band crossing, not its first} -body {
-    set times {}
-    set values {}
-    for {set index 0} {$index <= 4000} {incr index} {
-        set time [expr {$index * 0.1e-9}]
-        lappend times $time
-        lappend values [ringing_value [expr {$time - 300e-9}]]
-    }
-    set expected [ringing_settle_ns 300e-9 396e-9]
-    set final_value [ringing_value 96e-9]
+    lassign [settle_runs ringing_value 300e-9 400e-9] times values held_times held_values
+    set expected [exact_settle_ns ringing_value]
     set first 0.0
-    while {abs([ringing_value [expr {$first * 1e-9}]] - $final_value) > 1e-3 * $final_value} {
+    while {abs([ringing_value [expr {$first * 1e-9}]] - 1) > 1e-3} {
         set first [expr {$first + 0.01}]
     }
     if {$expected - $first < 20} {
         return "test case rings too little: first crossing $first ns, last $expected ns"
     }
-    near [measure::settle_ns $times $values 300e-9 396e-9] $expected 0.02
+    near [measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values] $expected 0.02
 } -result ok
 
-test settle-1.5 {an output that never settles fails} -body {
-    set times {}
-    set values {}
-    for {set index 0} {$index <= 4000} {incr index} {
-        set time [expr {$index * 0.1e-9}]
-        lappend times $time
-        lappend values [expr {1 + 0.1 * sin(2 * $::pi * 100e6 * $time)}]
-    }
-    message_of {measure::settle_ns $times $values 300e-9 396e-9}
+proc oscillation {elapsed} {
+    expr {1 + 0.1 * sin(2 * $::pi * 100e6 * $elapsed)}
+}
+
+test settle-1.5 {an output that still moves at the end of the held run fails} -body {
+    lassign [settle_runs oscillation 300e-9 400e-9] times values held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
 } -match glob -result {*never settles*}
 
 test settle-1.6 {an output already inside the band has no crossing and fails} -body {
-    lassign [first_order 0 400e-9 300e-9 1 0 $tau] times values
-    message_of {measure::settle_ns $times $values 300e-9 396e-9}
+    lassign [settle_runs [list first_order 1 0 $tau 0] 300e-9 400e-9] times values held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
 } -match glob -result {*no crossing*}
 
-test settle-1.7 {a final value of zero fails} -body {
-    lassign [first_order 0 400e-9 300e-9 0 0 $tau] times values
-    message_of {measure::settle_ns $times $values 300e-9 396e-9}
+test settle-1.7 {a settled value of zero fails} -body {
+    lassign [settle_runs [list first_order 0 0 $tau 0] 300e-9 400e-9] times values held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
 } -match glob -result {*band is empty*}
 
-test settle-1.8 {a record that ends before the final instant fails} -body {
-    lassign [first_order 0 390e-9 300e-9 0 1 $tau] times values
-    message_of {measure::settle_ns $times $values 300e-9 396e-9}
-} -match glob -result {*outside the record*}
+test settle-1.8 {a held run that ends less than 100 ns after the read instant fails} -body {
+    set shape [list first_order 0 1 $tau 0]
+    lassign [sampled $shape 300e-9 400e-9] times values
+    lassign [sampled $shape 300e-9 480e-9] held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
+} -match glob -result {*held run ends*}
 
-test settle-1.9 {a scale that does not rise fails} -body {
-    message_of {measure::settle_ns {0 1e-9 1e-9 2e-9} {0 1 1 1} 0 2e-9}
-} -match glob -result {*does not rise*}
+test settle-1.9 {a scale that does not rise fails, in either run} -body {
+    lassign [settle_runs [list first_order 0 1 $tau 0] 300e-9 400e-9] times values held_times held_values
+    list [message_of {measure::settle_ns {0 1e-9 1e-9 2e-9} {0 1 1 1} 0 2e-9 $held_times $held_values}] \
+        [message_of {measure::settle_ns $times $values 300e-9 396e-9 [lreplace $held_times 5 5 0.3e-9] $held_values}]
+} -match glob -result {{*does not rise*} {*does not rise*}}
+
+# At the 10 MS/s read instant the tail still moves 0.06 mV/ns. A band around the value there gives
+# about 35.5 ns, under the read window and the stretch row's 40 ns, and the true figure is 45.2 ns.
+test settle-1.10 {a tail still moving at the read instant reads its true settling} -body {
+    lassign [settle_runs doublet 150e-9 200e-9] times values held_times held_values
+    set expected [exact_settle_ns doublet]
+    set at_read [read_instant_ns doublet 47e-9]
+    if {$at_read > 40 || $expected < 45} {
+        return "test case: $at_read ns at the read instant, $expected ns settled"
+    }
+    near [measure::settle_ns $times $values 150e-9 197e-9 $held_times $held_values] $expected 0.01
+} -result ok
+
+test settle-1.11 {settling past the read instant is the figure, not a failure} -body {
+    lassign [settle_runs [list first_order 0 1 10e-9 0] 150e-9 200e-9] times values held_times held_values
+    near [measure::settle_ns $times $values 150e-9 197e-9 $held_times $held_values] [expr {10 * log(1000)}] 0.01
+} -result ok
+
+# The held run goes on settling while the normal one is read 1% low from 390 ns.
+proc early_edge {elapsed} {
+    set value [first_order 0 1 $::tau 0 $elapsed]
+    expr {$elapsed > 90e-9 ? 0.99 * $value : $value}
+}
+
+test settle-1.12 {a held run that departs from the normal run before the read instant fails} -body {
+    lassign [sampled early_edge 300e-9 400e-9] times values
+    lassign [sampled [list first_order 0 1 $tau 0] 300e-9 700e-9] held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
+} -match glob -result {*departs*}
+
+test settle-1.13 {a normal run that ends before the read instant fails} -body {
+    set shape [list first_order 0 1 $tau 0]
+    lassign [sampled $shape 300e-9 390e-9] times values
+    lassign [sampled $shape 300e-9 700e-9] held_times held_values
+    message_of {measure::settle_ns $times $values 300e-9 396e-9 $held_times $held_values}
+} -match glob -result {*before the read instant*}
 
 # POWER
 test power-1.1 {mean of a ramp over a window that starts and ends between points} -body {
@@ -480,6 +531,142 @@ test loop-curve-1.2 {loop gain curve: a missing file, a garbled file or two file
         [refused [run_measure loop_curve $good $good] {*expected 1*}] \
         [refused [run_measure loop_curve] {*expected 1*}]
 } -result {refused refused refused refused}
+
+# LOOP GAIN BEHIND AN IMPEDANCE RATIO
+# With tv = ti the double-injection formula equals simpler wrong ones, so these cases put a known
+# loop T behind an impedance ratio r: tv = T (1 + r) + r and ti = T (1 + 1/r) + 1/r.
+proc rational_gain {gain zeros poles f} {
+    lassign [poles_gain $gain $poles $f] re im
+    foreach zero $zeros {
+        set b [expr {$f / $zero}]
+        lassign [list [expr {$re - $im * $b}] [expr {$im + $re * $b}]] re im
+    }
+    return [list $re $im]
+}
+
+proc rational_phase {zeros poles f} {
+    set degrees [poles_phase $poles $f]
+    foreach zero $zeros {
+        set degrees [expr {$degrees + atan($f / $zero) * 180 / $::pi}]
+    }
+    return $degrees
+}
+
+proc ratio_columns {gain zeros poles ratio {per_decade 20}} {
+    set columns [lrepeat 5 {}]
+    for {set index 0} {$index <= 7 * $per_decade} {incr index} {
+        set f [expr {1e3 * pow(10, double($index) / $per_decade)}]
+        lassign [rational_gain $gain $zeros $poles $f] re im
+        lset columns 0 end+1 $f
+        lset columns 1 end+1 [expr {$re * (1 + $ratio) + $ratio}]
+        lset columns 2 end+1 [expr {$im * (1 + $ratio)}]
+        lset columns 3 end+1 [expr {$re * (1 + 1.0 / $ratio) + 1.0 / $ratio}]
+        lset columns 4 end+1 [expr {$im * (1 + 1.0 / $ratio)}]
+    }
+    return $columns
+}
+
+proc ratio_file {name gain zeros poles ratio} {
+    lassign [ratio_columns $gain $zeros $poles $ratio] freqs tv_re tv_im ti_re ti_im
+    set rows {}
+    foreach f $freqs a $tv_re b $tv_im c $ti_re d $ti_im {
+        lappend rows [list $f $a $b $c $d]
+    }
+    return [write_table $name {frequency tv tv ti ti} $rows]
+}
+
+# Falling unity crossings of the analytic loop, from a scan of 2000 points a decade and a
+# bisection, each with its margin.
+proc falling_crossings {gain zeros poles} {
+    set found {}
+    set previous [magnitude [rational_gain $gain $zeros $poles 1e3]]
+    for {set index 1} {$index <= 14000} {incr index} {
+        set f [expr {1e3 * pow(10, $index / 2000.0)}]
+        set current [magnitude [rational_gain $gain $zeros $poles $f]]
+        if {$previous > 1 && $current <= 1} {
+            set low [expr {1e3 * pow(10, ($index - 1) / 2000.0)}]
+            set high $f
+            for {set round 0} {$round < 100} {incr round} {
+                set middle [expr {sqrt($low * $high)}]
+                if {[magnitude [rational_gain $gain $zeros $poles $middle]] > 1} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            lappend found $low [expr {180 + [rational_phase $zeros $poles $low]}]
+        }
+        set previous $current
+    }
+    return $found
+}
+
+test loop-2.1 {two-pole loop behind a ratio of 4: margin, DC gain and crossover} -body {
+    lassign [falling_crossings 1000 {} {1e4 20e6}] unity expected
+    lassign [measure::loop_margin {*}[ratio_columns 1000 {} {1e4 20e6} 4.0]] margin dc_gain found
+    list [near $margin $expected 0.5] [near $dc_gain [expr {20 * log10([magnitude [poles_gain 1000 {1e4 20e6} 1e3]])}] 1e-9] \
+        [near [expr {$found / $unity}] 1 0.01]
+} -result {ok ok ok}
+
+test loop-2.2 {a lower-margin loop behind a ratio of 0.2} -body {
+    set poles {3e4 8e6 30e6}
+    lassign [falling_crossings 300 {} $poles] unity expected
+    lassign [measure::loop_margin {*}[ratio_columns 300 {} $poles 0.2]] margin dc_gain found
+    list [expr {$expected < 45}] [near $margin $expected 0.5] [near [expr {$found / $unity}] 1 0.01]
+} -result {1 ok ok}
+
+# T = 1000 (1 + jf/10 MHz)^2 / ((1 + jf/1 kHz) (1 + jf/1 GHz)^3) falls through one near 1 MHz,
+# rises through it near 100 MHz and falls again near 3 GHz with far less margin.
+test loop-2.3 {of two falling unity crossings the first one counts} -body {
+    set zeros {1e7 1e7}
+    set poles {1e3 1e9 1e9 1e9}
+    set crossings [falling_crossings 1000 $zeros $poles]
+    if {[llength $crossings] != 4 || [lindex $crossings 1] - [lindex $crossings 3] < 20} {
+        return "test case: falling crossings and margins $crossings"
+    }
+    lassign $crossings unity expected
+    set result {}
+    foreach ratio {1.0 3.0} {
+        lassign [measure::loop_margin {*}[ratio_columns 1000 $zeros $poles $ratio 100]] margin - found
+        lappend result [near $margin $expected 0.5] [near [expr {$found / $unity}] 1 0.01]
+    }
+    set result
+} -result {ok ok ok ok}
+
+test loop-2.4 {loop bench on files behind unequal ratios, in both orders} -body {
+    set first [ratio_file loop_ratio_a.txt 1000 {} {1e4 20e6} 5.0]
+    set second [ratio_file loop_ratio_b.txt 300 {} {1e4 40e6} 0.3]
+    lassign [falling_crossings 1000 {} {1e4 20e6}] - first_margin
+    lassign [falling_crossings 300 {} {1e4 40e6}] - second_margin
+    lassign [run_measure loop $first $second $second $first] status output
+    set margins {}
+    foreach {name value} [figures $output] {
+        if {$name eq "pm_deg"} {
+            lappend margins $value
+        }
+    }
+    set result [list $status]
+    foreach value $margins expected [list $first_margin $second_margin $second_margin $first_margin] {
+        lappend result [near $value $expected 0.5]
+    }
+    set result
+} -result {0 ok ok ok ok}
+
+test loop-curve-2.1 {loop gain curve behind a ratio of 0.25 draws T itself} -body {
+    set poles {1e4 3e6 3e6}
+    lassign [run_measure loop_curve [ratio_file curve_ratio.txt 1000 {} $poles 0.25]] status output
+    lassign [curve_points $output] header points
+    set worst 0.0
+    foreach point $points {
+        lassign $point f gain degrees
+        set expected [magnitude [poles_gain 1000 $poles $f]]
+        if {$expected < 1e-6} {
+            continue
+        }
+        set worst [expr {max($worst, abs($gain / $expected - 1), abs($degrees - [poles_phase $poles $f]) / 180)}]
+    }
+    list $status [near $worst 0 1e-6]
+} -result {0 ok}
 
 test loop-1.8 {an odd number of loop files fails} -body {
     refused [run_measure loop [loop_file loop_odd.txt 1000 {1e4 20e6}]] {*pairs*}
@@ -874,27 +1061,43 @@ test out_swing-1.2 {mid-swing alone fails} -body {
 } -result refused
 
 # COMMAND LINE
-test cli-1.1 {settle bench prints settling and power} -body {
-    lassign [first_order 0 400e-9 300e-9 0 1 $tau] times values
-    set rows {}
-    foreach time $times value $values {
-        lappend rows [list $time $value 4.2e-3]
-    }
-    lassign [run_measure settle [write_table settle.txt {time vd psup} $rows]] status output
-    set values [figures $output]
-    list $status [dict keys $values] [near [dict get $values settle_ns] [first_order_ns 0 1 $tau 96e-9] 0.01] \
-        [near [dict get $values power_mw] 4.2 1e-9]
-} -result {0 {settle_ns power_mw} ok ok}
-
-test cli-1.2 {settle_fast bench uses its own window} -body {
-    lassign [first_order 0 200e-9 150e-9 0 1 $tau] times values
+proc held_file {name times values} {
     set rows {}
     foreach time $times value $values {
         lappend rows [list $time $value]
     }
-    lassign [run_measure settle_fast [write_table settle_fast.txt {time vd} $rows]] status output
-    list $status [near [dict get [figures $output] settle_ns] [first_order_ns 0 1 $tau 47e-9] 0.01]
+    return [write_table $name {time vd} $rows]
+}
+
+test cli-1.1 {settle bench prints settling and power} -body {
+    lassign [settle_runs [list first_order 0 1 $tau 0] 300e-9 400e-9] times values held_times held_values
+    set rows {}
+    foreach time $times value $values {
+        lappend rows [list $time $value 4.2e-3]
+    }
+    lassign [run_measure settle [write_table settle.txt {time vd psup} $rows] [held_file settle_held.txt $held_times $held_values]] status output
+    set values [figures $output]
+    list $status [dict keys $values] [near [dict get $values settle_ns] [expr {$tau * log(1000) * 1e9}] 0.01] \
+        [near [dict get $values power_mw] 4.2 1e-9]
+} -result {0 {settle_ns power_mw} ok ok}
+
+test cli-1.2 {settle_fast bench uses its own step and read instant} -body {
+    lassign [settle_runs doublet 150e-9 200e-9] times values held_times held_values
+    lassign [run_measure settle_fast [held_file fast.txt $times $values] [held_file fast_held.txt $held_times $held_values]] status output
+    list $status [near [dict get [figures $output] settle_ns] [exact_settle_ns doublet] 0.01]
 } -result {0 ok}
+
+test cli-1.2.1 {settle benches refuse one file, and a held run with the normal run's columns} -body {
+    lassign [settle_runs [list first_order 0 1 $tau 0] 300e-9 400e-9] times values held_times held_values
+    set rows {}
+    foreach time $held_times value $held_values {
+        lappend rows [list $time $value 4.2e-3]
+    }
+    set normal [write_table settle_normal.txt {time vd psup} [lrange $rows 0 4000]]
+    list [refused [run_measure settle $normal] {*normal and the held run*}] \
+        [refused [run_measure settle_fast [held_file one.txt $times $values]] {*normal and the held run*}] \
+        [refused [run_measure settle $normal [write_table settle_wide.txt {time vd psup} $rows]] {*columns are*}]
+} -result {refused refused refused}
 
 test cli-1.3 {default files come from SIGNOFF_DIR} -body {
     set folder [file join $::scratch run]
@@ -945,10 +1148,10 @@ set headers {
     supply_vcm  {time vd vc}
 }
 
-# The loop bench takes pairs, start-up two cases and the output-swing bench at least two swings,
-# so each gets the bad file twice. The vcm and supply-step bench takes its five runs.
+# The settle benches and the loop bench take pairs, start-up two cases and the output-swing bench
+# at least two swings, so each gets the bad file twice. The vcm and supply-step bench takes its five runs.
 proc bad_run {name path} {
-    if {$name in {loop startup out_swing}} {
+    if {$name in {settle settle_fast loop startup out_swing}} {
         return [run_measure $name $path $path]
     }
     if {$name eq "supply_vcm"} {
@@ -980,6 +1183,19 @@ foreach {name header} $headers {
         refused [bad_run $name $path] {*not a finite number*}
     } -result refused
 
+    if {[lindex $header 0] in {time frequency}} {
+        foreach {case times} {repeated {1.0 2.0 2.0 3.0} falling {1.0 2.0 1.5 3.0} word {1.0 2.0 2.5x 3.0}} {
+            test scale-$case-$name "$name: a $case [lindex $header 0] fails" -body {
+                set lines [list " [join $header {  }]"]
+                foreach time $times {
+                    lappend lines " [join [concat [list $time] [lrepeat [expr {[llength $header] - 1}] 0.5]] {  }]"
+                }
+                set expected [expr {$case eq "word" ? "*not a finite number*" : "*line 4: the [lindex $header 0] * does not rise*"}]
+                refused [bad_run $name [write_text scale_${case}_$name.txt "[join $lines \n]\n"]] $expected
+            } -result refused
+        }
+    }
+
     test header-$name "$name: other columns fail" -body {
         set path [write_text header_$name.txt " [join [lreverse $header] {  }]\n [join [lrepeat [llength $header] 1.0] {  }]\n"]
         if {[lreverse $header] eq $header} {
@@ -994,7 +1210,8 @@ test garbled-short-row {a row cut short fails} -body {
 } -result refused
 
 test garbled-truncated {a file cut inside a number fails} -body {
-    refused [run_measure settle_fast [file join $cases settle_truncated.txt]] {*not a finite number*}
+    set truncated [file join $cases settle_truncated.txt]
+    refused [run_measure settle_fast $truncated $truncated] {*not a finite number*}
 } -result refused
 
 test garbled-log {an ngspice log in place of a table fails} -body {
