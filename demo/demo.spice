@@ -1,4 +1,4 @@
-WRAC demo, five pixels through the channel at gain 2, typical corner
+WRAC demo, four pixels through the channel at gain 2 after a settling cycle, typical corner
 .lib sky130.lib.spice tt
 .include ../benches/channel_tb.spice
 .param vdd=1.8 vpix=1.8

@@ -27,6 +27,24 @@ WRAC is the column readout channel of an image sensor on SKY130. Every 200 ns it
 
 `wrac_cmff` and `wrac_out` are drawn by the Magic Tcl scripts layout/wrac_cmff.tcl and layout/wrac_out.tcl from the kit's device generators. The channel is simulated with their extracted netlists (capacitance only) and with the sampler and bias tree as schematics.
 
+## Terms
+
+| Name | Meaning |
+|---|---|
+| CR | reset bank: the 0.5 pF MIM units that sample the pixel's reset level on the `inp` side (2, 1 or 0.5 pF by gain) |
+| CS | signal bank: the same units on the `inn` side, for the pixel's signal level |
+| CF | feedback capacitor of each side, two 0.5 pF units, so the gain is CR / CF |
+| `p_rst` | reset: each OTA input joined to its own output, CF's output plate on `vcm` |
+| `p_shr_e`, `p_shr` | reset-level sample: CR's top plate clamped to `vcm` and its bottom plate on `col`, and the early phase opens first |
+| `p_shs_e`, `p_shs` | signal-level sample, the same for CS |
+| `p_top` | the top plates of CR and CS joined to the OTA inputs |
+| `p_amp` | amplify: the crowbar joins the bottom plates and CF's output plate moves to the output |
+| tt | typical devices, 1.8 V, 27 C |
+| ss_cold, ss_hot | slow devices, high resistors and capacitors, 1.62 V, at 0 C and 85 C |
+| ff_cold, ff_hot | fast devices, low resistors and capacitors, 1.98 V, at 0 C and 85 C |
+
+The phase instants are in the datasheet (section "Timing").
+
 ## Results
 
 The table below is the report of `signoff run signoff/wrac.toml` at commit 7e94a66 (SIGNOFF PASS, both planted circuit faults caught). The OTA core (`wrac_cmff`, `wrac_out`) ran as its extracted layout (capacitance only, parallel fingers merged) in every row at every corner, and the sampler and the bias tree ran as schematics with estimated wire loads. signoff labels such a row "on the schematic", because two of the four blocks have no layout. "Worst" is the worst value over the five corners (and over the 20 mismatch samples where a row has them), and "Where" names the corner that gave it. The noise row is an estimate from .noise in the reset and amplify phases plus the sampled kT/C of the banks. The supply rejection row prints one figure per gain for each sample.
@@ -59,7 +77,7 @@ Every row of the specification is met, the model row included: the real-number m
 
 On a fresh machine with the tools listed below, two commands cover the work:
 
-    make demo    # five pixels through the channel at tt; prints the outputs and writes build/demo/cycle.png
+    make demo    # four pixels through the channel at tt; prints the outputs and writes build/demo/cycle.png
     make test    # model and measurement tests, draws and extracts the OTA core, signoff run on every configuration, then the open items
 
 `make demo` needs only ngspice, the PDK and the Debian package python3-matplotlib. `make test` needs every tool in the table below, and .ci/run installs the Debian packages among them (make, patch, tcl, python3-matplotlib).
