@@ -27,15 +27,42 @@ def schematic_cells(path):
     path.write_text(text)
 
 
-# SETTLING RECORD
-# A 1 V step with an 8 ns time constant at the amplify edge (300 ns), to 400 ns.
-def settle_record():
+def write_table(path, names, scale, *vectors):
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<17}" for name in names) + "\n")
+        for index, point in enumerate(scale):
+            handle.write(" " + " ".join(f"{value:.10e}" for value in (point,) + tuple(v[index] for v in vectors))
+                         + "\n")
+
+
+# SETTLING RECORDS
+# A 1.2 V step at the amplify edge (300 ns). The normal run ends at 400 ns and falls back to zero
+# after the read instant (396 ns), while the held run goes on settling to 700 ns. With an 8 ns time
+# constant the output leaves the 0.1% band at 8 ln(1000) = 55.26 ns, and with 20 ns at 138.16 ns.
+SETTLE_STEP = 1.2
+
+
+def settle_step(time, tau):
+    return SETTLE_STEP * (1 - math.exp(-(time - 300e-9) / tau)) if time > 300e-9 else 0.0
+
+
+def settle_record(tau=8e-9):
     times = [index * 0.05e-9 for index in range(8001)]
     phase, diff = [], []
     for time in times:
         phase.append(1.8 * min(max((time - 300e-9) / 0.3e-9, 0), 1))
-        diff.append(1 - math.exp(-(time - 300e-9) / 8e-9) if time > 300e-9 else 0.0)
+        diff.append(settle_step(time, tau) if time <= 397e-9 else 0.0)
     return times, diff, phase
+
+
+def held_record(tau=8e-9):
+    times = [index * 0.05e-9 for index in range(14001)]
+    return times, [settle_step(time, tau) for time in times]
+
+
+def settle_crossing_ns(tau):
+    settled = held_record(tau)[1][-1]
+    return tau * 1e9 * math.log(SETTLE_STEP / (1e-3 * settled))
 
 
 class ReadWrdata(unittest.TestCase):
@@ -63,6 +90,44 @@ class ReadWrdata(unittest.TestCase):
                     plots.read_wrdata(path, 2)
             with self.assertRaises(PlotError):
                 plots.read_wrdata(pathlib.Path(folder) / "missing.txt", 2)
+
+
+class ReadTable(unittest.TestCase):
+    def test_known_rows(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "held.txt"
+            path.write_text(" time              vd               \n 0 -1.5\n\n 1e-9 2.5e-01\n")
+            self.assertEqual(plots.read_table(path, ("time", "vd")), [[0.0, -1.5], [1e-9, 0.25]])
+
+    def test_bad_inputs_fail(self):
+        cases = {
+            "no_header": " 0 1\n 1 2\n",
+            "other_header": " time vd psup\n 0 1 3\n 1 2 3\n",
+            "short_row": " time vd\n 0 1\n 1\n",
+            "long_row": " time vd\n 0 1\n 1 2 3\n",
+            "garbled": " time vd\n 0 1\n 1 2x\n",
+            "not_finite": " time vd\n 0 1\n 1 inf\n",
+            "scale_repeats": " time vd\n 0 1\n 0 2\n",
+            "one_row": " time vd\n 0 1\n",
+            "empty": "",
+        }
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in cases.items():
+                path = pathlib.Path(folder) / f"{name}.txt"
+                path.write_text(text)
+                with self.subTest(name=name), self.assertRaises(PlotError):
+                    plots.read_table(path, ("time", "vd"))
+            with self.assertRaises(PlotError):
+                plots.read_table(pathlib.Path(folder) / "missing.txt", ("time", "vd"))
+
+
+class LastCrossing(unittest.TestCase):
+    def test_known_crossings(self):
+        xs = [0, 1, 2, 3, 4]
+        self.assertAlmostEqual(plots.last_crossing(xs, [4, 2, 0.5, 1.5, 0], 1, 0), 3 + 0.5 / 1.5)
+        self.assertAlmostEqual(plots.last_crossing(xs, [4, 2, 0.5, 0.2, 0], 1, 0), 1 + 1 / 1.5)
+        self.assertIsNone(plots.last_crossing(xs, [4, 2, 0.5, 0.2, 0], 1, 2.5))
+        self.assertIsNone(plots.last_crossing(xs, [0.5] * 5, 1, 0))
 
 
 # LOOP GAIN
@@ -233,42 +298,104 @@ class Plots(unittest.TestCase):
             self.assertEqual(plots.main(arguments), 0)
         return [axes.get_title() for axes in drawn[0].axes]
 
-    def settle_run(self):
+    def drawn(self, arguments):
+        """The figure as drawn, taken before it is saved."""
+        drawn = []
+        with mock.patch.object(plots, "finish", lambda figure, text, target: drawn.append(figure)):
+            self.assertEqual(plots.main(arguments), 0)
+        return drawn[0]
+
+    def settle_run(self, tau=8e-9):
         folder = self.corner("settle", "ss_hot")
-        times, diff, phase = settle_record()
+        times, diff, phase = settle_record(tau)
         high = [1.62] * len(times)
         vectors = [high] * 12 + [phase, [0.9 + value / 2 for value in diff], [0.9 - value / 2 for value in diff]]
         write_wrdata(folder / "settle_pins.txt", times, *vectors)
-        (folder / "post.log").write_text("settle_ns = 4.1234000000e+01\npower_mw = 3.1000000000e+00\n")
+        write_table(folder / "settle_hold.txt", ("time", "vd"), *held_record(tau))
+        (folder / "post.log").write_text(f"settle_ns = {settle_crossing_ns(tau):.10e}\npower_mw = 3.1000000000e+00\n")
         return folder, times, vectors
+
+    def settle_arguments(self):
+        target = pathlib.Path(self.folder.name) / "settle.png"
+        return ["settle", str(self.run), "ss_hot", str(target)], target
 
     def test_settle(self):
         folder, times, vectors = self.settle_run()
-        target = pathlib.Path(self.folder.name) / "settle.png"
-        arguments = ["settle", str(self.run), "ss_hot", str(target)]
+        arguments, target = self.settle_arguments()
         self.check_png(arguments, target)
-        self.assertIn("0.1% settling in 41.2 ns", self.titles(arguments)[0])
+        self.assertIn("0.1% settling in 55.3 ns", self.titles(arguments)[0])
 
         vectors[4] = [0.0] * len(times)
         write_wrdata(folder / "settle_pins.txt", times, *vectors)
         self.check_fails(arguments)
 
+    def test_settle_band_is_around_the_held_end(self):
+        self.settle_run(20e-9)
+        arguments, _ = self.settle_arguments()
+        whole, zoom = self.drawn(arguments).axes
+        band = zoom.patches[0].get_extents()
+        corners = zoom.transData.inverted().transform([[band.x0, band.y0], [band.x1, band.y1]])
+        self.assertAlmostEqual(corners[0][1], -1.2, delta=1e-6)
+        self.assertAlmostEqual(corners[1][1], 1.2, delta=1e-6)
+        self.assertAlmostEqual(whole.lines[-1].get_ydata()[0], settle_step(700e-9, 20e-9), delta=1e-9)
+
+    def test_settle_past_the_read_instant(self):
+        self.settle_run(20e-9)
+        arguments, target = self.settle_arguments()
+        self.check_png(arguments, target)
+        figure = self.drawn(arguments)
+        self.assertIn("0.1% settling in 138.2 ns", figure.axes[0].get_title())
+        zoom = figure.axes[1]
+        markers = [line.get_xdata()[0] for line in zoom.lines if line.get_color() == "tab:red"]
+        self.assertEqual(len(markers), 1)
+        self.assertAlmostEqual(markers[0], 138.16, delta=0.01)
+        self.assertGreater(zoom.get_xlim()[1], 138.16)
+
     def test_settle_needs_one_printed_settling_time(self):
         folder, _, _ = self.settle_run()
-        target = pathlib.Path(self.folder.name) / "settle.png"
+        arguments, target = self.settle_arguments()
         cases = {
-            "garbled": "settle_ns = 4.1x+01\npower_mw = 3.1\n",
-            "repeated": "settle_ns = 41.2\nsettle_ns = 41.2\npower_mw = 3.1\n",
+            "garbled": "settle_ns = 5.5x+01\npower_mw = 3.1\n",
+            "repeated": "settle_ns = 55.262\nsettle_ns = 55.262\npower_mw = 3.1\n",
             "absent": "power_mw = 3.1\n",
             "not_finite": "settle_ns = nan\n",
-            "outside_window": "settle_ns = 120\n",
+            "zero": "settle_ns = 0\n",
+            "negative": "settle_ns = -55.262\n",
+            "other_than_the_held_run": "settle_ns = 41.2\n",
+            "past_the_held_run": "settle_ns = 500\n",
         }
         for name, text in cases.items():
             with self.subTest(name=name):
                 (folder / "post.log").write_text(text)
-                self.check_fails(["settle", str(self.run), "ss_hot", str(target)])
+                self.check_fails(arguments)
         (folder / "post.log").unlink()
-        self.check_fails(["settle", str(self.run), "ss_hot", str(target)])
+        self.check_fails(arguments)
+        self.assertFalse(target.exists())
+
+    def test_settle_needs_the_held_run(self):
+        folder, _, _ = self.settle_run()
+        arguments, target = self.settle_arguments()
+        held = folder / "settle_hold.txt"
+        good = held.read_text()
+        lines = good.splitlines(keepends=True)
+        cases = {
+            "garbled": good.replace(lines[-1].split()[1], "1.2x", 1),
+            "not_finite": "".join(lines[:-1]) + lines[-1].replace(lines[-1].split()[1], "nan"),
+            "no_header": "".join(lines[1:]),
+            "wave_header": good.replace("vd", "vd psup", 1),
+            "short_row": "".join(lines[:-1]) + f" {lines[-1].split()[0]}\n",
+            "time_falls": "".join(lines[:-1]) + lines[-2],
+            "ends_at_the_read": "".join(lines[:7922]),
+            "settles_to_zero": "".join(lines[:-1]) + f" 7.0001000000e-07 {0:.10e}\n",
+            "empty": "",
+        }
+        for name, text in cases.items():
+            with self.subTest(name=name):
+                self.assertNotEqual(text, good)
+                held.write_text(text)
+                self.check_fails(arguments)
+        held.unlink()
+        self.check_fails(arguments)
         self.assertFalse(target.exists())
 
     def loop_run(self):

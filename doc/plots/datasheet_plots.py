@@ -25,10 +25,14 @@ OTHER_BLOCKS = ("wrac_sample", "wrac_bias")
 SETTLE_VECTORS = ("col", "vcm", "vdd", "en", "gsel0", "gsel1", "p_rst", "p_shr_e", "p_shr",
                   "p_shs_e", "p_shs", "p_top", "p_amp", "outp", "outn")
 # The settle bench times its step from the second amplify phase of channel_tb's generator, which
-# starts at 300 ns, and reads the final value 96 ns later, at the ADC's sampling edge.
+# starts at 300 ns, and reads the output 96 ns later, at the ADC's sampling edge. Its settled value
+# is the end of the held run, which repeats the step with every phase held from 1 ns before the read
+# instant, so settle_ns can lie past the read instant.
 SETTLE_EDGE_NS = 300.0
 SETTLE_READ_NS = 96.0
 SETTLE_BAND = 1e-3
+SETTLE_HOLD_COLUMNS = ("time", "vd")
+SETTLE_AGREEMENT_NS = 0.01
 
 # LOOP BENCH CASES
 # The loop bench runs gains 2, 1 and 0.5, each in the reset phase and then the amplify phase, and
@@ -79,6 +83,33 @@ def read_wrdata(path, count):
     for previous, row in zip(rows, rows[1:]):
         if row[0] <= previous[0]:
             raise PlotError(f"{path}: scale does not rise at {row[0]:g}")
+    return rows
+
+
+def read_table(path, names):
+    """Rows of an ngspice wrdata file written with one scale and a header of vector names."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(lines[0].split()) != tuple(names):
+        raise PlotError(f"{path}: columns are not {' '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise PlotError(f"{path}:{number}: expected {len(names)} columns, found {len(words)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise PlotError(f"{path}:{number}: value is not finite: {line.strip()}")
+        if rows and values[0] <= rows[-1][0]:
+            raise PlotError(f"{path}:{number}: scale does not rise at {values[0]:g}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise PlotError(f"{path}: holds no waveform")
     return rows
 
 
@@ -160,13 +191,18 @@ def caption(bench, corner, folder, deck_name):
 
 
 # READINGS
-def interpolate(xs, ys, x):
-    if not xs[0] <= x <= xs[-1]:
-        raise PlotError(f"{x:g} lies outside the record")
+def last_crossing(xs, ys, level, start):
+    """Last time after start at which ys crosses level, interpolated as benches/measure.tcl does."""
+    found = None
     for i in range(1, len(xs)):
-        if xs[i] >= x:
-            return ys[i - 1] + (ys[i] - ys[i - 1]) * (x - xs[i - 1]) / (xs[i] - xs[i - 1])
-    raise PlotError(f"{x:g} lies outside the record")
+        if xs[i] < start:
+            continue
+        below, above = ys[i - 1] - level, ys[i] - level
+        if (below < 0 <= above) or (below > 0 >= above):
+            x = xs[i - 1] + (xs[i] - xs[i - 1]) * below / (below - above)
+            if x >= start:
+                found = x
+    return found
 
 
 def printed_values(log_path, name):
@@ -253,30 +289,56 @@ def plot_settle(run, corner, target):
     supply = rows[-1][index["vdd"]]
     if min(row[index[pin]] for row in rows for pin in ("gsel0", "gsel1")) < supply / 2:
         raise PlotError(f"{folder / 'settle_pins.txt'}: gain pins are not both high (gain 2)")
-    settle_ns = printed_value(folder / "post.log", "settle_ns")
-    if not 0 < settle_ns <= SETTLE_READ_NS:
-        raise PlotError(f"{folder / 'post.log'}: settle_ns = {settle_ns:g} lies outside the "
-                        f"{SETTLE_READ_NS:g} ns window")
+    held = read_table(folder / "settle_hold.txt", SETTLE_HOLD_COLUMNS)
+    held_times, held_diff = column(held, 0), column(held, 1)
+
+    # Settled value and band
     edge = SETTLE_EDGE_NS * 1e-9
-    final = interpolate(times, diff, edge + SETTLE_READ_NS * 1e-9)
-    if final == 0:
-        raise PlotError(f"{folder / 'settle_pins.txt'}: the output is zero at the read point")
+    settled = held_diff[-1]
+    if settled == 0:
+        raise PlotError(f"{folder / 'settle_hold.txt'}: the settled value is zero")
+    band = SETTLE_BAND * abs(settled)
+    settle_ns = printed_value(folder / "post.log", "settle_ns")
+    if settle_ns <= 0:
+        raise PlotError(f"{folder / 'post.log'}: settle_ns = {settle_ns:g} is not positive")
+    shown_ns = max(SETTLE_READ_NS, settle_ns) * 1.25
+    if held_times[0] > edge - 5e-9 or held_times[-1] < edge + shown_ns * 1e-9:
+        raise PlotError(f"{folder / 'settle_hold.txt'}: the held run does not cover -5 to "
+                        f"{shown_ns:.1f} ns around the step")
+
+    # The marker must sit where the drawn held run leaves the band.
+    crossing = last_crossing(held_times, [abs(value - settled) for value in held_diff], band, edge)
+    if crossing is None or abs((crossing - edge) * 1e9 - settle_ns) > SETTLE_AGREEMENT_NS:
+        found = "none" if crossing is None else f"{(crossing - edge) * 1e9:.3f} ns"
+        raise PlotError(f"{folder}: settle_ns = {settle_ns:g} in post.log, but the held run leaves "
+                        f"the band at {found}")
     text = caption("settle", corner, folder, "run.sp")
 
+    # Normal run to the read instant, held run beyond it
     window = [(t - edge) * 1e9 for t in times]
-    shown = [i for i, t in enumerate(window) if -5 <= t <= SETTLE_READ_NS]
-    band_mv = SETTLE_BAND * abs(final) * 1e3
+    normal = [i for i, t in enumerate(window) if -5 <= t <= SETTLE_READ_NS]
+    held_window = [(t - edge) * 1e9 for t in held_times]
+    held_shown = [i for i, t in enumerate(held_window) if -5 <= t <= shown_ns]
+    band_mv = band * 1e3
     figure, (whole, zoom) = new_figure(2, 1, sharex=True)
-    whole.plot([window[i] for i in shown], [diff[i] for i in shown], linewidth=1)
-    whole.axhline(final, color="gray", linewidth=0.5)
+    whole.plot([window[i] for i in normal], [diff[i] for i in normal], linewidth=1.5, label="normal run")
+    whole.plot([held_window[i] for i in held_shown], [held_diff[i] for i in held_shown], linewidth=1,
+               linestyle="--", label="phases held from 1 ns before the read")
+    whole.axhline(settled, color="gray", linewidth=0.5)
     whole.set_ylabel("outp - outn (V)")
     whole.set_title(f"Full-scale step at gain 2, {corner}: 0.1% settling in {settle_ns:.1f} ns")
+    whole.legend(loc="lower right", fontsize=8)
 
-    zoom.plot([window[i] for i in shown], [(diff[i] - final) * 1e3 for i in shown], linewidth=1)
+    zoom.plot([window[i] for i in normal], [(diff[i] - settled) * 1e3 for i in normal], linewidth=1.5)
+    zoom.plot([held_window[i] for i in held_shown], [(held_diff[i] - settled) * 1e3 for i in held_shown],
+              linewidth=1, linestyle="--")
     zoom.axhspan(-band_mv, band_mv, color="tab:green", alpha=0.2, label="0.1% band")
+    zoom.axvline(SETTLE_READ_NS, color="gray", linewidth=1, linestyle=":",
+                 label=f"ADC read at {SETTLE_READ_NS:g} ns")
     zoom.axvline(settle_ns, color="tab:red", linewidth=1, label=f"settled at {settle_ns:.1f} ns")
+    zoom.set_xlim(-5, shown_ns)
     zoom.set_ylim(-8 * band_mv, 8 * band_mv)
-    zoom.set_ylabel("error from final (mV)")
+    zoom.set_ylabel("error from settled value (mV)")
     zoom.set_xlabel(f"time from the amplify edge at {SETTLE_EDGE_NS:g} ns (ns)")
     zoom.legend(loc="upper right", fontsize=8)
     for axes in (whole, zoom):
