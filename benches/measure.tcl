@@ -438,22 +438,23 @@ proc measure::bench::psrr {files} {
     return $figures
 }
 
-# The capacitances are the deck's readings at the corner: a bank and CF as the summing node sees
-# them, and the summing node's own capacitance, which the deck has already put into the held term.
+# The capacitances are the deck's readings at the corner: a bank and CF as the summing island sees
+# them, and the island's own strays at the OTA input and behind p_top, which the deck has already
+# put into the held term.
 proc measure::bench::noise {files} {
     set path [single $files]
-    set columns [measure::read_table $path {kt bank_c feedback_c input_c held_v amplify_v}]
+    set columns [measure::read_table $path {kt bank_c feedback_c input_c top_c held_v amplify_v}]
     if {[llength [lindex $columns 0]] != 1} {
         measure::fail "$path: [llength [lindex $columns 0]] rows, expected 1"
     }
-    lassign [concat {*}$columns] kt bank_c feedback_c input_c held amplify
-    if {$input_c <= 0} {
-        measure::fail "$path: summing-node capacitance $input_c F, expected a positive value"
+    lassign [concat {*}$columns] kt bank_c feedback_c input_c top_c held amplify
+    if {$input_c <= 0 || $top_c <= 0} {
+        measure::fail "$path: island strays $input_c F and $top_c F, expected positive values"
     }
     lassign [measure::noise_sum $kt $bank_c $feedback_c $held $amplify] banks held_uv amplify_uv total
     return [list bank_pf [expr {$bank_c * 1e12}] feedback_pf [expr {$feedback_c * 1e12}] \
-        input_pf [expr {$input_c * 1e12}] banks_uv $banks held_uv $held_uv amplify_uv $amplify_uv \
-        noise_uv $total]
+        input_pf [expr {$input_c * 1e12}] top_pf [expr {$top_c * 1e12}] \
+        banks_uv $banks held_uv $held_uv amplify_uv $amplify_uv noise_uv $total]
 }
 
 # The first file is the start from en rising, the second the supply ramp. The reference keeps

@@ -543,7 +543,7 @@ test psrr-1.5 {an odd number of readings fails} -body {
 } -result refused
 
 # NOISE
-set noise_header {kt bank_c feedback_c input_c held_v amplify_v}
+set noise_header {kt bank_c feedback_c input_c top_c held_v amplify_v}
 
 test noise-1.1 {sum of known parts} -body {
     lassign [measure::noise_sum 3.6e-21 2e-12 1e-12 180e-6 360e-6] banks held amplify total
@@ -551,23 +551,23 @@ test noise-1.1 {sum of known parts} -body {
 } -result {ok ok ok ok}
 
 test noise-1.2 {noise bench prints the capacitances, the three parts and the total} -body {
-    lassign [run_measure noise [write_table noise.txt $noise_header {{3.6e-21 2e-12 1e-12 0.45e-12 180e-6 360e-6}}]] status output
+    lassign [run_measure noise [write_table noise.txt $noise_header {{3.6e-21 2e-12 1e-12 0.45e-12 0.25e-12 180e-6 360e-6}}]] status output
     set values [figures $output]
-    list $status [dict keys $values] [near [dict get $values input_pf] 0.45 1e-9] [near [dict get $values noise_uv] 420 1e-6]
-} -result {0 {bank_pf feedback_pf input_pf banks_uv held_uv amplify_uv noise_uv} ok ok}
+    list $status [dict keys $values] [near [dict get $values input_pf] 0.45 1e-9] [near [dict get $values top_pf] 0.25 1e-9] [near [dict get $values noise_uv] 420 1e-6]
+} -result {0 {bank_pf feedback_pf input_pf top_pf banks_uv held_uv amplify_uv noise_uv} ok ok ok}
 
 test noise-1.3 {a negative part fails} -body {
     message_of {measure::noise_sum 3.6e-21 2e-12 1e-12 -180e-6 360e-6}
 } -match glob -result {*positive*}
 
 test noise-1.4 {two rows fail} -body {
-    refused [run_measure noise [write_table noise_two.txt $noise_header {{1 1 1 1 1 1} {1 1 1 1 1 1}}]] {*expected 1*}
+    refused [run_measure noise [write_table noise_two.txt $noise_header {{1 1 1 1 1 1 1} {1 1 1 1 1 1 1}}]] {*expected 1*}
 } -result refused
 
 # With CF at 0.879 pF and a bank of twice that, as at ff, the kT/C part is sqrt(2 kT C) / CF.
 # Swapping C and CF would read 0.35 of it, and doubling C 1.41 times it.
 test noise-1.5 {bank and CF columns in their own places} -body {
-    lassign [run_measure noise [write_table noise_ff.txt $noise_header {{4.9448e-21 1.7584e-12 0.8792e-12 0.63e-12 0 0}}]] status output
+    lassign [run_measure noise [write_table noise_ff.txt $noise_header {{4.9448e-21 1.7584e-12 0.8792e-12 0.40e-12 0.24e-12 0 0}}]] status output
     set values [figures $output]
     list $status [near [dict get $values banks_uv] 149.99 0.01] [near [dict get $values bank_pf] 1.7584 1e-9] [near [dict get $values feedback_pf] 0.8792 1e-9]
 } -result {0 ok ok ok}
@@ -578,11 +578,12 @@ test noise-1.6 {the kT/C part scales as the root of C over CF} -body {
     list [near $doubled_c [expr {120 * sqrt(2)}] 1e-9] [near $doubled_cf 60 1e-9]
 } -result {ok ok}
 
-test noise-1.7 {a summing-node capacitance that is not positive fails} -body {
-    refused [run_measure noise [write_table noise_zero_c.txt $noise_header {{3.6e-21 2e-12 1e-12 0 180e-6 360e-6}}]] {*summing-node capacitance*}
-} -result refused
+test noise-1.7 {an island stray that is not positive fails, at either node} -body {
+    list [refused [run_measure noise [write_table noise_zero_input.txt $noise_header {{3.6e-21 2e-12 1e-12 0 0.25e-12 180e-6 360e-6}}]] {*island strays*}] \
+        [refused [run_measure noise [write_table noise_zero_top.txt $noise_header {{3.6e-21 2e-12 1e-12 0.45e-12 -0.25e-12 180e-6 360e-6}}]] {*island strays*}]
+} -result {refused refused}
 
-test noise-1.8 {a table without the summing-node capacitance fails} -body {
+test noise-1.8 {a table from the bench with design values fails} -body {
     refused [run_measure noise [write_table noise_old.txt {kt bank_c feedback_c held_v amplify_v} {{3.6e-21 2e-12 1e-12 180e-6 360e-6}}]] {*columns are*}
 } -result refused
 
@@ -960,7 +961,7 @@ set headers {
     loop        {frequency tv tv ti ti}
     cmloop      {frequency tv tv ti ti}
     psrr        {cycle phase drift tone}
-    noise       {kt bank_c feedback_c input_c held_v amplify_v}
+    noise       {kt bank_c feedback_c input_c top_c held_v amplify_v}
     startup     {time vc isup iref}
     cmsweep     {cycle gain cds_in out out_cm}
     func        {cycle gain cds_in out}
