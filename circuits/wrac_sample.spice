@@ -95,8 +95,8 @@ xtop_r    top_r p_top inp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.
 xtop_s    top_s p_top inn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3 ; matches CR
 
 * OTA RESET
-xrst_p    inp p_rst outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 ; 150 ohm at V* = 0.39 V, injection near 3 fC
-xrst_n    inn p_rst outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 ; matches outp side
+xrst_p    inp p_rst outp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 300 ohm at V* = 0.39 V, its pole with the summing node trims the held noise
+xrst_n    inn p_rst outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches outp side
 
 * CF OUTPUT PLATES TO VCM
 xcfr_p_n  cf_p p_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small, its charge sets the output CM

@@ -1,19 +1,19 @@
 # DEVICE SIZES
 # name, model, total width, length, fingers, fingers per drawn unit, drain, gate, source
 set devices {
-    inp      pfet_01v8      180  0.25 36  2  zp   inp  vdd
-    inn      pfet_01v8      180  0.25 36  2  zn   inn  vdd
-    zp       nfet_01v8      8.4  1    2   1  zp   zp   vss
-    zn       nfet_01v8      8.4  1    2   1  zn   zn   vss
-    pullp    nfet_01v8      8.4  1    2   1  o1p  zp   vss
-    pulln    nfet_01v8      8.4  1    2   1  o1n  zn   vss
-    cmp      nfet_01v8      4.2  1    1   1  cm1  zp   vss
-    cmn      nfet_01v8      4.2  1    1   1  cm1  zn   vss
-    x1p      nfet_01v8      2.1  1    1   1  x1   zp   vss
-    x1n      nfet_01v8      2.1  1    1   1  x1   zn   vss
-    y2p      nfet_01v8      8    2    2   1  o1p  y2   vss
-    y2n      nfet_01v8      8    2    2   1  o1n  y2   vss
-    cmdiode  pfet_01v8_lvt  54   2    6   2  cm1  cm1  vdd
+    inp      pfet_01v8      120  0.25 24  2  zp   inp  vdd
+    inn      pfet_01v8      120  0.25 24  2  zn   inn  vdd
+    zp       nfet_01v8      12.6 1.5  2   1  zp   zp   vss
+    zn       nfet_01v8      12.6 1.5  2   1  zn   zn   vss
+    pullp    nfet_01v8      12.6 1.5  2   1  o1p  zp   vss
+    pulln    nfet_01v8      12.6 1.5  2   1  o1n  zn   vss
+    cmp      nfet_01v8      3.15 1.5  1   1  cm1  zp   vss
+    cmn      nfet_01v8      3.15 1.5  1   1  cm1  zn   vss
+    x1p      nfet_01v8      2.55 1.5  1   1  x1   zp   vss
+    x1n      nfet_01v8      2.55 1.5  1   1  x1   zn   vss
+    y2p      nfet_01v8      8    4    2   1  o1p  y2   vss
+    y2n      nfet_01v8      8    4    2   1  o1n  y2   vss
+    cmdiode  pfet_01v8_lvt  27   2    6   2  cm1  cm1  vdd
     pushp    pfet_01v8_lvt  51   2    6   2  o1p  cm1  vdd
     pushn    pfet_01v8_lvt  51   2    6   2  o1n  cm1  vdd
     pbp      pfet_01v8      20   1    4   2  o1p  pb   vdd
@@ -199,7 +199,7 @@ proc row {order {kind wide}} {
     set span 0
     foreach unit $units { set span [expr {max($span, [lindex $unit 3] - 0.6)}] }
     if {$kind eq "wide"} {
-        set step [expr {[llength $terminals] > 1 ? min(0.8, $span / ([llength $terminals] - 1)) : 0}]
+        set step [expr {[llength $terminals] > 1 ? min(0.6, $span / ([llength $terminals] - 1)) : 0}]
         set y [expr {$centre - $step * ([llength $terminals] - 1) / 2}]
         foreach net $terminals { lappend track_y($net,over) $y; set y [expr {$y + $step}] }
         foreach unit $units {

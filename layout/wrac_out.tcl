@@ -8,7 +8,7 @@ set devices {
     drvn     nfet 64    0.5  16  8
     detp     nfet 4     0.5  1   1
     detn     nfet 4     0.5  1   1
-    y2diode  nfet 4     2    1   1
+    y2diode  nfet 4     4    1   1
     dny2     nfet 1     0.15 1   1
     invn     nfet 0.5   0.15 1   1
     loadp    pfet 360   0.5  72  18
@@ -30,7 +30,7 @@ dict set device dump [dict get $device loadp]
 # RZ and the Miller units
 set rz_length 2.75
 set cc_side 15.66
-set cc_rows 5                ;# two columns of five units a side
+set cc_rows 6                ;# two columns of six units a side
 set cc_inner 10.0            ;# inner column centre from the axis
 set cc_pitch_x 18.0
 set cc_pitch_y 16.8
