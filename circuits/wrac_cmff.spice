@@ -2,8 +2,8 @@
 
 * INPUT PAIR
 * No tail: the input current is set by loop B through x1.
-xinp zp inp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 3 mS at 240 uA near weak inversion, where 180 um gave the same gm and 0.1 pF more on the summing node
-xinn zn inn vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 3 mS at 240 uA near weak inversion, where 180 um gave the same gm and 0.1 pF more on the summing node
+xinp zp inp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 3 mS at 240 uA near weak inversion, where 180 um gave about the same gm and 0.1 pF more on the summing node
+xinn zn inn vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 3 mS at 240 uA near weak inversion, where 180 um gave about the same gm and 0.1 pF more on the summing node
 
 * DIODE LOADS
 xzp zp zp vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=1.5 nf=2 ad=1.827 as=3.654 pd=13.18 ps=26.36 $ gm/Id near 3.7, 0.3 of the input gm, 2.25 times the area of 8.4/1 for less flicker
@@ -32,8 +32,8 @@ xy2p o1p y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58
 xy2n o1n y2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice the y2 diode, about 56 uA, L = 4 for a lower gm and less noise in o1
 
 * X1 LINE FOR THE STAGE-2 LOADS
-* The x1 copies set the stage-1 current against the drivers. A 0.18 copy put loop A's DC gain
-* below 1 at ss_hot.
+* The x1 copies set the stage-1 current against the drivers. With a 0.18 copy loop A found no
+* crossover at ss_hot.
 xx1p x1 zp vss vss sky130_fd_pr__nfet_01v8 w=2.55 l=1.5 nf=1 ad=0.7395 as=0.7395 pd=5.68 ps=5.68 $ 0.2 copy, puts 240 uA in each input against 360 uA in each driver
 xx1n x1 zn vss vss sky130_fd_pr__nfet_01v8 w=2.55 l=1.5 nf=1 ad=0.7395 as=0.7395 pd=5.68 ps=5.68 $ 0.2 copy, puts 240 uA in each input against 360 uA in each driver
 xx1diode x1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ 18 fingers against 72 in each load

@@ -82,3 +82,7 @@ If the bench probe is corrected as above, the same circuit reads 234 uV at tt an
 ## Bench after the probe change
 
 The `noise` bench now uses the bank-charge probe, with the charge of each unit taken from its own top plate, and it holds the amplify-phase DC point through 1 MH inductors in place of the 10 Tohm path. With the kept state above it reads 324.7 uV at tt and 342.3 uV at ff (sign-off run at commit d395210, schematic), so the row is met with 8 uV of margin at ff. The amplify term is 232 uV at tt there, not the 53 uV of the table above. The smaller figure came from an amplify-phase operating point that fell back to ngspice's transient start.
+
+## Bench with the capacitances at the corner
+
+The `noise` bench has since been changed to read CF, the banks and the strays of the summing islands from the netlist at each corner, in place of 1 pF, 2 pF and 0.3 pF. The figures above are from the earlier bench. The note "Noise: held charge and kT/C from the capacitances at the corner" gives the corrected figures and the attempts made on that bench.
