@@ -24,42 +24,41 @@ xinv_gs1_n   gsel1_b gsel1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xinv_gs1_p   gsel1_b gsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static select
 
 * BOOST TIMING
-* Each boost circuit takes its phase delayed by a starved inverter. The hold-down follows the delayed phase, and xoff with the pump is on only while both the phase and the delayed phase are low.
 xdly_r_pi       dly_r_p p_shr_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-xdly_r_ps       p_shr_d vss dly_r_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
-xdly_r_ns       p_shr_d vdd dly_r_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
+xdly_r_ps       p_shr_d vss dly_r_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
+xdly_r_ns       p_shr_d vdd dly_r_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
 xdly_r_ni       dly_r_n p_shr_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
 xdly_r_load     vss p_shr_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate load, steadies the delayed phase
 xhold_r_n       hold_r p_shr_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, lets the plate go slowly after the delay
 xhold_r_p       hold_r p_shr_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; engages once the plate is down
 xoff_r_na       off_r p_shr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; frees the gate at once when the phase rises
 xoff_r_nb       off_r p_shr_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, only holds
-xoff_r_pb       off_r_mid p_shr_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, lift the pump after the delay
-xoff_r_pa       off_r p_shr off_r_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, lift the pump after the delay
+xoff_r_pb       off_r_mid p_shr_d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series, lift the pump after the delay
+xoff_r_pa       off_r p_shr off_r_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series, lift the pump after the delay
 xoff_r_load     off_r vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; steadies the pump drive against the phase edges
 xdly_s_pi       dly_s_p p_shs_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-xdly_s_ps       p_shs_d vss dly_s_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
-xdly_s_ns       p_shs_d vdd dly_s_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
+xdly_s_ps       p_shs_d vss dly_s_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
+xdly_s_ns       p_shs_d vdd dly_s_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
 xdly_s_ni       dly_s_n p_shs_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
 xdly_s_load     vss p_shs_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate load, steadies the delayed phase
 xhold_s_n       hold_s p_shs_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, lets the plate go slowly after the delay
 xhold_s_p       hold_s p_shs_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; engages once the plate is down
 xoff_s_na       off_s p_shs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; frees the gate at once when the phase rises
 xoff_s_nb       off_s p_shs_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, only holds
-xoff_s_pb       off_s_mid p_shs_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, lift the pump after the delay
-xoff_s_pa       off_s p_shs off_s_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, lift the pump after the delay
+xoff_s_pb       off_s_mid p_shs_d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series, lift the pump after the delay
+xoff_s_pa       off_s p_shs off_s_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series, lift the pump after the delay
 xoff_s_load     off_s vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; steadies the pump drive against the phase edges
 xdly_bar_pi     dly_bar_p p_amp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-xdly_bar_ps     amp_d vss dly_bar_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
-xdly_bar_ns     amp_d vdd dly_bar_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
+xdly_bar_ps     amp_d vss dly_bar_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
+xdly_bar_ns     amp_d vdd dly_bar_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved, sets the delay
 xdly_bar_ni     dly_bar_n p_amp_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
 xdly_bar_load   vss amp_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate load, steadies the delayed phase
 xhold_bar_n     hold_bar amp_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, lets the plate go slowly after the delay
 xhold_bar_p     hold_bar amp_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; engages once the plate is down
 xoff_bar_na     off_bar amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; frees the gate at once when the phase rises
 xoff_bar_nb     off_bar amp_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, only holds
-xoff_bar_pb     off_bar_mid amp_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, lift the pump after the delay
-xoff_bar_pa     off_bar amp off_bar_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, lift the pump after the delay
+xoff_bar_pb     off_bar_mid amp_d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series, lift the pump after the delay
+xoff_bar_pa     off_bar amp off_bar_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series, lift the pump after the delay
 xoff_bar_load     off_bar vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; steadies the pump drive against the phase edges
 
 * CR BANK
@@ -110,14 +109,14 @@ xcharge_r_top   vdd pump_r boost_r_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.1
 xprime_r        vdd vdd pump_r vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, keeps the pump a threshold below vdd
 xpump_r          pump_r off_r sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; lifts the charge gate while the switch is off
 xcharge_r_bot   boost_r_bot hold_r vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the plate until the gate is charged
-xdrop_r         boost_r_bot p_shr_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, lowers the plate no faster than the gate follows
+xdrop_r         boost_r_bot p_shr_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, lowers the plate no faster than the gate follows
 xpass_r         boost_r_top boost_r_ctl gate_r boost_r_top sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives the gate
 xctl_r_up       boost_r_ctl gate_r boost_r_top boost_r_top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; opens xpass once xoff pulls the gate
 xctl_r_down     boost_r_ctl gate_r boost_r_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds xpass on
 xctl_r_cas      boost_r_ctl vdd boost_r_start vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps the phase edge off the control node
 xctl_r_start    boost_r_start p_shr boost_r_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; starts the boost, small against its own edge
-xoff_r_cas      gate_r vdd gate_r_off vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps xoff below vdd
-xoff_r          gate_r_off off_r vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges the gate once the plate is down
+xoff_r_cas      gate_r vdd gate_r_off vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; keeps xoff below vdd
+xoff_r          gate_r_off off_r vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; discharges the gate once the plate is down
 xfollow_r_n     boost_r_bot p_shr_e col vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slow, the boost lags the bank node
 xfollow_r_p     boost_r_bot p_shr_e_b col vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow, the boost lags the bank node
 xcol_s        col gate_s bot_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches CR
@@ -126,14 +125,14 @@ xcharge_s_top   vdd pump_s boost_s_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.1
 xprime_s        vdd vdd pump_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches CR
 xpump_s          pump_s off_s sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; matches CR
 xcharge_s_bot   boost_s_bot hold_s vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches CR
-xdrop_s         boost_s_bot p_shs_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches CR
+xdrop_s         boost_s_bot p_shs_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches CR
 xpass_s         boost_s_top boost_s_ctl gate_s boost_s_top sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches CR
 xctl_s_up       boost_s_ctl gate_s boost_s_top boost_s_top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches CR
 xctl_s_down     boost_s_ctl gate_s boost_s_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches CR
 xctl_s_cas      boost_s_ctl vdd boost_s_start vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
 xctl_s_start    boost_s_start p_shs boost_s_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches CR
-xoff_s_cas      gate_s vdd gate_s_off vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
-xoff_s          gate_s_off off_s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
+xoff_s_cas      gate_s vdd gate_s_off vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches CR
+xoff_s          gate_s_off off_s vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches CR
 xfollow_s_n     boost_s_bot p_shs_e col vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matches CR
 xfollow_s_p     boost_s_bot p_shs_e_b col vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches CR
 
@@ -179,14 +178,14 @@ xcharge_bar_top vdd pump_bar boost_bar_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l
 xprime_bar      vdd vdd pump_bar vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, keeps the pump a threshold below vdd
 xpump_bar        pump_bar off_bar sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; lifts the charge gate while the switch is off
 xcharge_bar_bot boost_bar_bot hold_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; holds the plate until the gate is charged
-xdrop_bar       boost_bar_bot p_amp_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, lowers the plate no faster than the gate follows
+xdrop_bar       boost_bar_bot p_amp_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, lowers the plate no faster than the gate follows
 xpass_bar       boost_bar_top boost_bar_ctl gate_bar boost_bar_top sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; drives the gate
 xctl_bar_up     boost_bar_ctl gate_bar boost_bar_top boost_bar_top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; opens xpass once xoff pulls the gate
 xctl_bar_down   boost_bar_ctl gate_bar boost_bar_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds xpass on
 xctl_bar_cas    boost_bar_ctl vdd boost_bar_start vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps the phase edge off the control node
 xctl_bar_start  boost_bar_start amp boost_bar_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; starts the boost, small against its own edge
-xoff_bar_cas    gate_bar vdd gate_bar_off vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps xoff below vdd
-xoff_bar        gate_bar_off off_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges the gate once the plate is down
+xoff_bar_cas    gate_bar vdd gate_bar_off vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; keeps xoff below vdd
+xoff_bar        gate_bar_off off_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; discharges the gate once the plate is down
 xfollow_bar     boost_bar_mid gate_bar bot_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, its charge lands on the joined node
 xjoin_bar_n     boost_bar_bot join_bar boost_bar_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; closes after the plate is released
 xjoin_bar_p     boost_bar_bot join_bar_b boost_bar_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; closes after the plate is released
