@@ -10,7 +10,7 @@
 * parameters rst, amp, g0, g1 and vshift set the phase, the gain code and the amplify-phase DC point.
 .subckt channel_probe vdd o1p_a o1p_b o1n_a o1n_b x1_a x1_b y2_a y2_b inp inn outp outn
 xbias vdd 0 iref en pb nb wrac_bias
-xsample vdd 0 col vcm en gsel0 gsel1 p_rst low low low low p_top p_amp inp inn outp outn wrac_sample
+xsample vdd 0 col vcm gsel0 gsel1 p_rst low low low low p_top p_amp inp inn outp outn wrac_sample
 xcmff vdd 0 en inp inn o1p_a o1n_a x1_a y2_b pb nb wrac_cmff
 xout vdd 0 en o1p_b o1n_b outp outn x1_b y2_a nb wrac_out
 xadc outp outn 0 adc_caps

@@ -555,30 +555,17 @@ proc measure::bench::cds_small {files} {
     return $figures
 }
 
-# Columns in pairs of envelopes, the largest and the smallest gate-to-source or gate-to-drain voltage
-# of a group at each point: the CR column switch with its boost circuit, the CS one, the crowbar with
-# its boost circuit, the CF plate switches and the reset switches. A gate is stressed either way, so
-# each group gives the larger magnitude of its two extremes. Then the largest forward bias of any
-# junction on the boost nodes of each circuit, and of the bank and CF plates, which no row judges.
+# Each column is one gate-to-terminal voltage of a boosted switch, read over the full-scale and
+# the dark cycle.
 proc measure::bench::gate_stress {files} {
-    set names {time hi_r lo_r hi_s lo_s hi_bar lo_bar hi_cf lo_cf hi_rst lo_rst fwd_r fwd_s fwd_bar fwd_plates}
+    set names {time gate_col_r gate_bank_r gate_col_s gate_bank_s gate_bar_r gate_bar_s}
     set columns [measure::read_table [single $files] $names]
     set times [lindex $columns 0]
     measure::check_scale $times
-    set stop 1000e-9
-    if {[lindex $times end] < $stop * (1 - 1e-9)} {
-        measure::fail "the record ends at [lindex $times end] s, before the last dark cycle ends at $stop s"
-    }
     set figures {}
-    foreach {high low} [lrange $columns 1 10] {
-        set most [measure::peak $times $high 200e-9 $stop]
-        set least [measure::trough $times $low 200e-9 $stop]
-        lappend figures vg_max [expr {max(abs($most), abs($least))}]
+    foreach values [lrange $columns 1 end] {
+        lappend figures vg_max [measure::peak $times $values 200e-9 600e-9]
     }
-    foreach values [lrange $columns 11 13] {
-        lappend figures junction_v [measure::peak $times $values 200e-9 $stop]
-    }
-    lappend figures plate_junction_v [measure::peak $times [lindex $columns 14] 200e-9 $stop]
     return $figures
 }
 

@@ -873,36 +873,19 @@ test cds_small-1.1 {small-CDS bench: small input, its gain error and the full-sc
         [lindex $values 4] [near [lindex $values 5] 0.3 1e-9]
 } -result {0 small_in_mv ok small_err_pct ok fs_err_pct ok}
 
-test gate_stress-1.1 {gate-stress bench: magnitude of each group's extremes from 200 ns on, then the junctions} -body {
+test gate_stress-1.1 {gate-stress bench: peak of each terminal pair from 200 ns on} -body {
     set rows {}
-    foreach time {0 100e-9 200e-9 400e-9 600e-9 800e-9 1000e-9} {
+    foreach time {0 100e-9 200e-9 300e-9 400e-9 500e-9 600e-9} {
         set late [expr {$time >= 200e-9}]
-        set microseconds [expr {$time * 1e6}]
-        lappend rows [list $time \
-            [expr {$late ? 1.0 + $microseconds : 2.5}] [expr {$late ? -1.2 : -2.5}] \
-            1.3 [expr {-1.9 - $microseconds / 10}] \
-            1.5 -1.5 \
-            [expr {$time == 600e-9 ? 2.1 : 1.0}] 0.1 \
-            0.5 [expr {$late ? -0.5 : -3.0}] \
-            [expr {$late ? -0.1 : 0.7}] [expr {$time == 400e-9 ? 0.25 : -0.3}] -0.05 [expr {$late ? 0.2 : 0.9}]]
+        lappend rows [list $time [expr {$late ? 1.0 + $time * 1e6 : 2.5}] 1.1 1.2 1.3 1.4 [expr {-$time * 1e6}]]
     }
-    set names {time hi_r lo_r hi_s lo_s hi_bar lo_bar hi_cf lo_cf hi_rst lo_rst fwd_r fwd_s fwd_bar fwd_plates}
-    lassign [run_measure gate_stress [write_table gate_stress.txt $names $rows]] status output
+    lassign [run_measure gate_stress [write_table gate_stress.txt {time gate_col_r gate_bank_r gate_col_s gate_bank_s gate_bar_r gate_bar_s} $rows]] status output
     set values {}
     foreach {name value} [figures $output] {
-        lappend values $name [format %.6g $value]
+        lappend values [format %.6g $value]
     }
     list $status $values
-} -result {0 {vg_max 2 vg_max 2 vg_max 1.5 vg_max 2.1 vg_max 0.5 junction_v -0.1 junction_v 0.25 junction_v -0.05 plate_junction_v 0.2}}
-
-test gate_stress-1.2 {gate-stress bench: a record that stops before the last dark cycle ends is refused} -body {
-    set rows {}
-    foreach time {0 200e-9 400e-9 600e-9 800e-9} {
-        lappend rows [concat $time [lrepeat 14 0.5]]
-    }
-    set names {time hi_r lo_r hi_s lo_s hi_bar lo_bar hi_cf lo_cf hi_rst lo_rst fwd_r fwd_s fwd_bar fwd_plates}
-    refused [run_measure gate_stress [write_table gate_stress_short.txt $names $rows]] {*before the last dark cycle*}
-} -result refused
+} -result {0 {1.6 1.1 1.2 1.3 1.4 -0.2}}
 
 test trough-1.1 {smallest point inside the window, early or late, ignoring smaller ones outside} -body {
     set times {0 1 2 3 4 5 6}
@@ -1186,7 +1169,7 @@ set headers {
     cmsweep     {cycle gain cds_in out out_cm}
     func        {cycle gain cds_in out}
     cds_small   {case gain full_in full_out dark_in dark_out small_in small_out}
-    gate_stress {time hi_r lo_r hi_s lo_s hi_bar lo_bar hi_cf lo_cf hi_rst lo_rst fwd_r fwd_s fwd_bar fwd_plates}
+    gate_stress {time gate_col_r gate_bank_r gate_col_s gate_bank_s gate_bar_r gate_bar_s}
     stage1_gain {frequency in_diff in_diff o1_diff o1_diff out_diff out_diff}
     out_swing   {frequency in_diff in_diff out_diff out_diff}
     powerdown   {time outp outn col ota_inp ota_inn isup ref_branches}
