@@ -49,11 +49,6 @@ banchor_boost anchor_boost 0 v = {amp} * (v(anchor) + 0.85 * v(vdd)) + (1 - {amp
 lanchor_r xsample.bot_r anchor 1meg
 lanchor_s xsample.bot_s anchor 1meg
 lanchor_boost xsample.boost_bar_top anchor_boost 1meg
-* The crowbar's boost latches: with its gate high, xpass holds the gate against the weaker xoff, and
-* an operating point can land there in the reset phase (1.32 V at ff_hot), which the transient never
-* does. Its gate is anchored off in the reset phase and on the boost top in the amplify phase.
-banchor_gate anchor_gate 0 v = {amp} * v(anchor_boost)
-lanchor_gate xsample.gate_bar anchor_gate 1meg
 
 * CHIP SIDE
 vlow low 0 0

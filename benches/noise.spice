@@ -17,7 +17,7 @@ xch vdd o1p o1p o1n o1n x1 x1 y2 y2 inp inn outp outn channel_probe
 * and the two selected unit plates), the CF plates and the bank bottom plates. The currents into
 * the island nodes give their capacitances at the corner. Stage 2 and the outputs are left out, so
 * the outputs stay still and only the input stage's own nodes follow.
-xisample vdd 0 icol ivcm vdd igsel0 igsel1 0 0 0 0 0 vdd 0 iinp iinn ioutp ioutn wrac_sample
+xisample vdd 0 icol ivcm igsel0 igsel1 0 0 0 0 0 vdd 0 iinp iinn ioutp ioutn wrac_sample
 xicmff vdd 0 vdd iinp iinn io1p io1n ix1 iy2 ipb inb wrac_cmff
 vigsel0 igsel0 0 {g0 * vdd}
 vigsel1 igsel1 0 {g1 * vdd}
