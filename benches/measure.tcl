@@ -556,7 +556,7 @@ proc measure::bench::cds_small {files} {
 }
 
 # Each column is one gate-to-terminal voltage of a boosted switch, read over the full-scale and
-# the dark cycle.
+# the dark cycle. The oxide sees the magnitude, so a negative excursion counts as much as a positive one.
 proc measure::bench::gate_stress {files} {
     set names {time gate_col_r gate_bank_r gate_col_s gate_bank_s gate_bar_r gate_bar_s}
     set columns [measure::read_table [single $files] $names]
@@ -564,7 +564,9 @@ proc measure::bench::gate_stress {files} {
     measure::check_scale $times
     set figures {}
     foreach values [lrange $columns 1 end] {
-        lappend figures vg_max [measure::peak $times $values 200e-9 600e-9]
+        set high [measure::peak $times $values 200e-9 600e-9]
+        set low [measure::trough $times $values 200e-9 600e-9]
+        lappend figures vg_max [expr {max(abs($high), abs($low))}]
     }
     return $figures
 }

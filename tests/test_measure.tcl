@@ -873,7 +873,7 @@ test cds_small-1.1 {small-CDS bench: small input, its gain error and the full-sc
         [lindex $values 4] [near [lindex $values 5] 0.3 1e-9]
 } -result {0 small_in_mv ok small_err_pct ok fs_err_pct ok}
 
-test gate_stress-1.1 {gate-stress bench: peak of each terminal pair from 200 ns on} -body {
+test gate_stress-1.1 {gate-stress bench: largest magnitude of each terminal pair from 200 ns on} -body {
     set rows {}
     foreach time {0 100e-9 200e-9 300e-9 400e-9 500e-9 600e-9} {
         set late [expr {$time >= 200e-9}]
@@ -885,7 +885,21 @@ test gate_stress-1.1 {gate-stress bench: peak of each terminal pair from 200 ns 
         lappend values [format %.6g $value]
     }
     list $status $values
-} -result {0 {1.6 1.1 1.2 1.3 1.4 -0.2}}
+} -result {0 {1.6 1.1 1.2 1.3 1.4 0.6}}
+
+test gate_stress-1.2 {gate-stress bench: a negative excursion larger than the positive peak sets the figure} -body {
+    set rows {}
+    foreach time {0 100e-9 200e-9 300e-9 400e-9 500e-9 600e-9} {
+        set late [expr {$time >= 200e-9}]
+        lappend rows [list $time [expr {$late && $time == 400e-9 ? -1.9 : 1.0}] 1.7 [expr {$late ? -1.2 : -2.5}] 0.5 0.5 0.5]
+    }
+    lassign [run_measure gate_stress [write_table gate_stress.txt {time gate_col_r gate_bank_r gate_col_s gate_bank_s gate_bar_r gate_bar_s} $rows]] status output
+    set values {}
+    foreach {name value} [figures $output] {
+        lappend values [format %.6g $value]
+    }
+    list $status $values
+} -result {0 {1.9 1.7 1.2 0.5 0.5 0.5}}
 
 test trough-1.1 {smallest point inside the window, early or late, ignoring smaller ones outside} -body {
     set times {0 1 2 3 4 5 6}
