@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan added cases 11 and 12. Cases 13 and 14 were found later, in the first simulations of the blocks, and changed the sampler and the OTA, so they are kept here with the same columns. A review of the first complete channel, its netlists, waveforms and a few cases of its own, gave cases 15 to 20, and a second review of the two new sampling schemes that it admitted gave cases 21 to 25. Case 26 is a scheme that the review rejected. Cases 27 and 28 were found by the power-down bench, which runs the channel with ``en`` low.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan added cases 11 and 12. Cases 13 and 14 were found later, in the first simulations of the blocks, and changed the sampler and the OTA, so they are kept here with the same columns. A review of the first complete channel, its netlists, waveforms and a few cases of its own, gave cases 15 to 20, and a second review of the two new sampling schemes that it admitted gave cases 21 to 25. Case 26 is a scheme that the review rejected. Cases 27 and 28 were found by the power-down bench, which runs the channel with ``en`` low. A review of the signed-off channel, with single benches at single corners and a few cases of its own, gave cases 29 to 40.
 
-Figures in the last column come from the sign-off run named under "Results" in the README, with the extracted OTA core and the schematic sampler and bias tree, at the typical corner unless a corner is named.
+Figures in the last column of cases 1 to 28 come from the sign-off run at commit 7e94a66, and those of cases 29 to 40 from the sign-off run named under "Results" in the README. Both ran the extracted OTA core and the schematic sampler and bias tree, and a figure is at the typical corner unless a corner is named. The OTA and the sampler changed between the two runs (cases 29 and 30), so the README gives the current figure of every row.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +154,63 @@ Figures in the last column come from the sign-off run named under "Results" in t
      - minor
      - The first conversion after ``en`` rises is discarded (datasheet, "Power-down and bad inputs"). The second is within 0.55 %FS at every corner run.
      - ``powerdown`` (first_err_pct_fs, second_err_pct_fs), ``startup``
+   * - 29
+     - The ``psrr`` row ran its 20 mismatch samples at tt only, so the slow corners were never judged. With nominal devices gain 1 read 45.5 dB at ss_hot and 49.3 dB at ss_cold, gain 0.5 48.2 dB at ss_hot.
+     - serious
+     - A deselected unit's capm plate is kicked by the bottom node when the column switch closes and must return to ``vcm`` through its park switch before isolation. The 2/0.15 park NMOS, whose drive follows the supply, left 1 to 2 mV of residue at ss_hot with a 16 ns time constant. The park PMOS is now 16/0.35, whose drive is set by ``vcm`` (note "Supply rejection at the slow corners: the parked units"). The ``psrr`` bench also drives the gain pins through the supply.
+     - locked row ``psrr_corners`` on ``psrr`` at every corner and gain, nominal devices (at least 56.0 dB at tt, 57.7 dB at ss_hot and 60.0 dB at ss_cold, every gain); ``psrr`` over 20 samples at tt (at least 55.8 dB)
+   * - 30
+     - The noise estimate used design values: the held charge weighed ``inp`` by 1.3 and the kT/C term took C = 2 pF and CF = 1 pF at every corner, so the bench could not see the MIM value at the corner or a change of the input node (30 fF more moved it by 0.3 uV). Read at the corner, the row was missed at ff (376.1 uV).
+     - serious
+     - The bench reads the bank, CF and each summing-node stray from a replica of the sampler and stage 1 at the corner, and the OTA was reworked for noise: CC 6 pF, a 120 um input pair, longer stage-1 mirrors and 4 um reset switches (note "Noise: held charge and kT/C from the capacitances at the corner"). 30 fF more on each input now moves the estimate by about 3 uV. The 5% margin was not reached: two further attempts that got under 332 uV broke settling or the common-mode loops.
+     - ``noise`` at 85 C (339.4 uV at ff, 85 C, against 350 uV)
+   * - 31
+     - The model bench wrote the corner's header before each deck's own ``.param vdd=1.8``, so every corner ran at 1.8 V.
+     - serious
+     - The corner's parameters come after the deck's, each deck prints its supply, and the bench fails when it differs from the corner's (note "Model bench: every corner ran at 1.8 V").
+     - ``model`` at every corner (at most 0.69 mV at ff_hot, each corner at its own supply)
+   * - 32
+     - ``settle_fast`` took its band around the output at the read instant, while the output was still moving 0.4 to 1.9 mV/ns, so it read 46.3 ns for a true 52 to 69 ns.
+     - serious
+     - Both settling benches run the step again with every phase held from 1 ns before the read instant and take the band around the end of that run. A test with a tail still moving at the read instant is in the measurement tests.
+     - ``settle`` (78.0 ns at ss_hot), ``settle_fast`` (stretch, 77.6 ns at ss_hot, missed)
+   * - 33
+     - The double-injection tests set tv = ti, where the loop-gain formula equals simpler wrong ones, and several model equations passed one-line mutants.
+     - serious
+     - Loop-gain cases from a known T with impedance ratios other than 1, a loop with two falling unity crossings, model cases for each equation, and readers that refuse a garbled time column. Every mutant tried was caught.
+     - tests/test_measure.tcl, tests/test_model.tcl, tests/test_model_measure.tcl
+   * - 34
+     - The swing row's ``out_of_reach`` held prose where signoff expects record files, so it was reported as an error.
+     - moderate
+     - One record file an attempt, with the change, the command, the commit and the figures.
+     - ``signoff run signoff/wrac_out.toml`` (out of reach, 4.48 dB at ss_cold)
+   * - 35
+     - ``gate_stress`` took the signed maximum of gate minus terminal, so negative excursions (-1.67 V at ff_hot) were not judged.
+     - moderate
+     - The row judges the magnitude, with a known-answer test where the negative excursion is the larger.
+     - ``gate_stress`` (at most 1.83 V at ff_cold)
+   * - 36
+     - Modes: doubling ``iref`` or running it at 1/80 moves settling, margin, the CM loops, the nulling zero and noise far off their rows. A mode is a design change, not a bias setting.
+     - for the modes
+     - No mode is built. The channel is specified at 10 uA of ``iref`` only.
+     - none
+   * - 37
+     - While the bottom nodes float, the top plates move from ``vcm`` to V*, which follows the supply, so any capacitance difference between ``bot_r`` and ``bot_s`` to any net puts about 44 to 50 uV per fF on the output at gain 2 for the 50 mV tone. The crowbar's boost circuit already sits on ``bot_s`` alone.
+     - serious, for the drawn sampler
+     - Not built yet. The sampler is still a schematic with estimated wire loads, and its layout must match the bottom nodes within 0.5 fF to every net.
+     - none yet, since the sampler is not drawn
+   * - 38
+     - At every switch edge the boost capacitors' bottom plates swing 0.2 to 0.44 V below ``vss``, so the start and follower devices see 2.1 to 2.2 V at ff, and the boost tops fall under ``vdd`` at turn-off, forward-biasing the charge PMOS's p+ to its n-well. ``gate_stress`` watches only the switches.
+     - serious
+     - Open. A repair that held each bottom plate down until its gate was charged, with an NMOS charge device and a gate-stress bench over every boost device and junction at 10 ps steps, still read 2.08 V at ff_cold and moved the ``model`` row to 7.37 mV at ss_cold in its sign-off run, so it was not kept.
+     - listed in signoff/pending
+   * - 39
+     - Power-down with the phases running lifts the OTA inputs to 2.36 V at ff_hot.
+     - serious
+     - Open. The datasheet still requires every phase to stay low while ``en`` is low. Gating ``p_amp`` with ``en`` inside the sampler was part of the repair of case 38 that was not kept.
+     - ``powerdown`` (off_input_max_v), listed in signoff/pending
+   * - 40
+     - A saturated pixel at gain 2 at ff_cold: when ``p_amp`` falls, the CF-to-output PMOS's channel charge lifts the floating ``cf_p`` to 2.17 V for 1.8 ns.
+     - serious
+     - Open. Returning the CF output plates to ``vcm`` as soon as ``p_top`` falls was part of the repair of case 38 that was not kept.
+     - listed in signoff/pending

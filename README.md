@@ -47,31 +47,38 @@ The phase instants are in the datasheet (section "Timing").
 
 ## Results
 
-The table below is the report of `signoff run signoff/wrac.toml` at commit 7e94a66 (SIGNOFF PASS, both planted circuit faults caught). The OTA core (`wrac_cmff`, `wrac_out`) ran as its extracted layout (capacitance only, parallel fingers merged) in every row at every corner, and the sampler and the bias tree ran as schematics with estimated wire loads. signoff labels such a row "on the schematic", because two of the four blocks have no layout. "Worst" is the worst value over the five corners (and over the 20 mismatch samples where a row has them), and "Where" names the corner that gave it. The noise row is an estimate from .noise in the reset and amplify phases plus the sampled kT/C of the banks. The supply rejection row prints one figure per gain for each sample.
+The table below is the report of `signoff run signoff/wrac.toml` in the CI run (`.ci/run` on a clean clone) of commit 6e5c415, SIGNOFF PASS with both planted circuit faults caught. The OTA core (`wrac_cmff`, `wrac_out`) ran as its extracted layout (capacitance only, parallel fingers merged) in every row at every corner, and the sampler and the bias tree ran as schematics with estimated wire loads. signoff labels such a row "on the schematic", because two of the four blocks have no layout. "Worst" is the worst value over the five corners (and over the 20 mismatch samples where a row has them), and "Where" names the corner that gave it. Supply rejection is judged twice: over 20 mismatch samples at tt, and with nominal devices at every corner, each with one figure a gain. The noise row is an estimate from .noise in the reset and amplify phases plus the sampled kT/C of the banks, with the bank, CF and the summing-node strays read from the netlist at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 0.1% settling of a full-scale 1 V differential step at gain 2 | at most 80 | 68.656 | ns | ss_hot | 50.344 | 68.656 | met on the schematic |
-| gain error at gain 2 | at least -1, at most 1 | -0.66173 | % | ss_hot | -0.66173 | -0.44145 | met on the schematic |
-| differential loop phase margin, reset and amplify phases, every gain | at least 50 | 58.156 | deg | ff_hot | 58.156 | 94.036 | met on the schematic |
-| phase margin of each common-mode loop, reset and amplify phases | at least 45 | 98.222 | deg | ff_hot | 98.222 | 133.87 | met on the schematic |
-| differential rejection of a 1 MHz supply tone, worst mismatch sample | at least 50 | 52.302 | dB | tt sample 19 | 52.302 | 87.083 | met on the schematic |
-| output common mode away from 0.9 V over the pixel reset-level sweep | at most 50 | 36.958 | mV | ff_hot | 0.5774 | 36.958 | met on the schematic |
-| output noise at gain 2, estimate from .noise plus sampled kT/C | at most 350 | 339.51 | uV | ff_cold temp=85 | 301.41 | 339.51 | met on the schematic |
-| supply power over a full conversion cycle | at most 4.5 | 4.2102 | mW | tt | 4.2102 | 4.2102 | met on the schematic |
-| worst output error of a multi-cycle record over all gains, typical corner | at most 2 | 0.4947 | %FS | tt | 0.0060346 | 0.4947 | met on the schematic |
-| worst output error of a multi-cycle record over all gains | at most 2 | 0.71552 | %FS | ss_hot | 0.000789 | 0.71552 | met on the schematic |
-| time from enable or supply ramp to a settled operating point | at most 1000 | 175.97 | ns | ss_cold | 110.02 | 175.97 | met on the schematic |
-| model against transistors, settled differential output at 80 ns | at most 2 | 0.7177 | mV | ff_hot | 0.1462 | 0.7177 | met on the schematic |
-| open-loop differential DC gain | at least 60 | 72.108 | dB | ss_hot | 72.108 | 76.299 | met on the schematic (stretch) |
-| 0.1% settling of the full-scale step in the 10 MS/s timing | at most 40 | 46.338 | ns | ff_hot | 43.67 | 46.338 | missed on the schematic (stretch) |
-| output-referred differential offset before trim, mean and 3 sigma | no limit | -10.005 | mV | tt, 3sigma of 20 samples | -10.005 | 8.8847 | measured on the schematic (stretch) |
-| full-scale differential error at both ends of the pixel reset-level sweep, every gain | at most 2 | 0.65022 | %FS | ss_hot | 0.04526 | 0.65022 | met on the schematic |
-| gain error of a 4 mV CDS read against the dark cycle before it, both ends of the pixel reset-level sweep, every gain: 1% of the gain row plus 1% for the level-dependent charge injection of the column switch at a few mV | at least -2, at most 2 | -0.80239 | % | ss_cold | -0.80239 | 0.04998 | met on the schematic |
-| full-scale differential error in the small-CDS record, same bound as the function row | at most 2 | 0.67464 | %FS | ss_hot | 0.056465 | 0.67464 | met on the schematic |
-| largest gate-to-source or gate-to-drain voltage of the boosted column switches and crowbar, full-scale and dark cycles at a 1.6 V reset level; the devices are rated for 1.98 V | at most 1.98 | 1.8278 | V | ff_cold | 1.4558 | 1.8278 | met on the schematic |
+| 0.1% settling of a full-scale 1 V differential step at gain 2 | at most 80 | 78.02 | ns | ss_hot | 49.029 | 78.02 | met on the schematic |
+| gain error at gain 2 | at least -1, at most 1 | -0.6745 | % | ss_hot | -0.6745 | -0.44733 | met on the schematic |
+| differential loop phase margin, reset and amplify phases, every gain | at least 50 | 59.165 | deg | ff_hot | 59.165 | 93.793 | met on the schematic |
+| phase margin of each common-mode loop, reset and amplify phases | at least 45 | 97.315 | deg | ff_hot | 97.315 | 151.31 | met on the schematic |
+| differential rejection of a 1 MHz supply tone, worst mismatch sample | at least 50 | 55.796 | dB | tt sample 16 | 55.796 | 71.909 | met on the schematic |
+| differential rejection of a 1 MHz supply tone at every corner and gain, nominal devices; the row psrr holds the fixed-seed mismatch run, which signoff runs at the typical corner | at least 50 | 56.05 | dB | tt | 56.05 | 71.416 | met on the schematic |
+| output common mode away from 0.9 V over the pixel reset-level sweep | at most 50 | 32.889 | mV | ff_hot | 0.1119 | 32.889 | met on the schematic |
+| output noise at gain 2, estimate from .noise plus sampled kT/C | at most 350 | 339.39 | uV | ff_cold temp=85 | 284.45 | 339.39 | met on the schematic |
+| supply power over a full conversion cycle | at most 4.5 | 4.3237 | mW | tt | 4.3237 | 4.3237 | met on the schematic |
+| worst output error of a multi-cycle record over all gains, typical corner | at most 2 | 0.50904 | %FS | tt | 0.010263 | 0.50904 | met on the schematic |
+| worst output error of a multi-cycle record over all gains | at most 2 | 0.73472 | %FS | ss_hot | 0.003211 | 0.73472 | met on the schematic |
+| time from enable or supply ramp to a settled operating point | at most 1000 | 190.22 | ns | ss_cold | 129.6 | 190.22 | met on the schematic |
+| model against transistors, settled differential output at 80 ns | at most 2 | 0.6851 | mV | ff_hot | 0.0458 | 0.6851 | met on the schematic |
+| open-loop differential DC gain | at least 60 | 70.509 | dB | ff_hot | 70.509 | 77.148 | met on the schematic (stretch) |
+| 0.1% settling of the full-scale step in the 10 MS/s timing | at most 40 | 77.589 | ns | ss_hot | 48.809 | 77.589 | missed on the schematic (stretch) |
+| output-referred differential offset before trim, mean and 3 sigma | no limit | -10.608 | mV | tt, 3sigma of 20 samples | -10.608 | 8.7139 | measured on the schematic (stretch) |
+| full-scale differential error at both ends of the pixel reset-level sweep, every gain | at most 2 | 0.66914 | %FS | ss_hot | 0.04302 | 0.66914 | met on the schematic |
+| gain error of a 4 mV CDS read against the dark cycle before it, both ends of the pixel reset-level sweep, every gain: 1% of the gain row plus 1% for the level-dependent charge injection of the column switch at a few mV | at least -2, at most 2 | -0.75981 | % | ss_hot | -0.75981 | 0.34141 | met on the schematic |
+| full-scale differential error in the small-CDS record, same bound as the function row | at most 2 | 0.695 | %FS | ss_hot | 0.05413 | 0.695 | met on the schematic |
+| largest magnitude of a gate-to-source or gate-to-drain voltage of the boosted column switches and crowbar, full-scale and dark cycles at a 1.6 V reset level; the devices are rated for 1.98 V | at most 1.98 | 1.828 | V | ff_cold | 1.4579 | 1.828 | met on the schematic |
 
-Every row of the specification is met, the model row included: the real-number model (model/wrac.sv) takes its parameters from the channel at each corner and agrees with the transistors within 0.72 mV at 80 ns after the amplify edge (ff_hot). The stretch row for 10 MS/s settling is missed (46.3 ns against 40 ns) and gates nothing. The drawn blocks have their own configurations: `signoff run signoff/wrac_cmff.toml` passes DRC, LVS and its stage-1 gain row (at least 37.8 dB), and catches the planted layout fault. `signoff run signoff/wrac_out.toml` passes DRC and LVS, and its stage-2 row, the gain lost at full-scale swing, is missed at ss_cold (4.48 dB against 4 dB). Three recorded attempts (doc/records/swing-attempt-1.md to swing-attempt-3.md, and the note "Stage 2: gain lost at full-scale output swing at ss_cold") met 4 dB only with longer drivers, which broke the channel's noise row, so the row stays in signoff/pending as out of reach with its best figure. The datasheet (doc/datasheet.md) gives each row with its margin, and the shortest bench of each block was also run at the range crossings outside CI (`make crossings`, recorded in "Range crossings").
+Every row of the specification is met, the model row included: the real-number model (model/wrac.sv) takes its parameters from the channel at each corner, runs each corner at its own supply, and agrees with the transistors within 0.69 mV at 80 ns after the amplify edge (ff_hot). The stretch row for 10 MS/s settling is missed (77.6 ns against 40 ns, now read against the settled output) and gates nothing.
+
+The margins are thin in three rows. Settling keeps 2.0 ns at ss_hot, supply rejection 5.8 dB on the worst mismatch sample, and noise 10.6 uV (3%) at ff. The noise estimate with the capacitances at the corner first read 376 uV at ff, and the OTA was reworked to meet it (note "Noise: held charge and kT/C from the capacitances at the corner"). Three recorded attempts did not reach a 5% noise margin without breaking settling or the common-mode loops.
+
+The drawn blocks have their own configurations: `signoff run signoff/wrac_cmff.toml` passes DRC, LVS and its stage-1 gain row (at least 36.2 dB), and catches the planted layout fault. `signoff run signoff/wrac_out.toml` passes DRC and LVS, and its stage-2 row, the gain lost at full-scale swing, is missed at ss_cold (4.48 dB against 4 dB). Three recorded attempts (doc/records/swing-attempt-1.md to swing-attempt-3.md, and the note "Stage 2: gain lost at full-scale output swing at ss_cold") met 4 dB only with longer drivers, which broke the channel's noise row, so signoff accepts the row as out of reach and it stays in signoff/pending with its best figure.
+
+signoff/pending also lists the sampler's device overstress: the boost circuits' start and follower devices reach 2.1 to 2.2 V at the switch edges at ff, the OTA inputs rise above the supply if the phases run while `en` is low, and a saturated pixel at gain 2 lifts a CF plate to 2.17 V at ff_cold. A repair was built and run but not kept (note "Sampler overstress: a repair that was not kept"). The datasheet (doc/datasheet.md) gives each row with its margin, and the shortest bench of each block was also run at the range crossings outside CI (`make crossings`, recorded in "Range crossings", before the changes above).
 
 ## Use
 

@@ -71,7 +71,7 @@ The OTA keeps the topology of "A 65nm, Low Voltage, Fully Differential, SC Progr
 
 The `p_top` phase is new in WRAC. The pfet_01v8 inputs have a threshold near 1 V, so the OTA input common mode V* = vdd - Vsg lies far from `vcm` and moves with process, supply and temperature. Joining the top plates to the OTA while it is still in reset lets the reset loop, not CF, supply the charge that moves them from `vcm` to V*, and the output common mode then returns to the `vcm` stored on CF. Since that charge is taken while the bottom plates float, the sample is held on the bottom nodes. The column switches and the crowbar are therefore bootstrapped NMOS devices, whose channel charge does not follow the column level and which put no supply-tied junction or gate on the bottom nodes, and a deselected bank unit is parked on `vcm`.
 
-We kept `p_top` in reset and took every supply-tied part off the bottom nodes rather than return to classic bottom-plate sampling, where the tops would be joined only after `p_rst` opens. That scheme was built and run too (note "Bottom-plate sampling restored"). Its common-mode kick of (Cb' + Ctp)(V* - vcm) / CF needed a switched capacitor driven from a replica of V*, and it still left 48.4 mV of output CM error against the 50 mV row and 347.6 uV of noise against 350 uV, where the bootstrapped scheme leaves 36.9 mV and 338.9 uV. Clamping the top plates to the OTA's own reset level V* instead of `vcm` was rejected without a build. V* follows the supply one to one through loop B, so the two clamps, 40 ns apart, would put C / CF times the supply change between them at the output (about 25 mV for the 50 mV tone).
+We kept `p_top` in reset and took every supply-tied part off the bottom nodes rather than return to classic bottom-plate sampling, where the tops would be joined only after `p_rst` opens. That scheme was built and run too (note "Bottom-plate sampling restored"). Its common-mode kick of (Cb' + Ctp)(V* - vcm) / CF needed a switched capacitor driven from a replica of V*, and it still left 48.4 mV of output CM error against the 50 mV row and 347.6 uV of noise against 350 uV, where the bootstrapped scheme left 36.9 mV and 338.9 uV in the same runs (both noise figures from the estimate of that time, which took design values for the capacitors). Clamping the top plates to the OTA's own reset level V* instead of `vcm` was rejected without a build. V* follows the supply one to one through loop B, so the two clamps, 40 ns apart, would put C / CF times the supply change between them at the output (about 25 mV for the 50 mV tone).
 
 ## Power-down and bad inputs
 
@@ -138,40 +138,40 @@ The bench then runs the transistor settle deck (benches/settle.spice), replays i
 
 ### Parameters at each corner
 
-The table is printed by `tclsh model/params_table.tcl build/frame/model tt ss_cold ss_hot ff_cold ff_hot` from the parameter files of the model runs that `signoff sim signoff/wrac.toml model --out build/frame/model --samples 0 -j 2` made at commit 3142450 (the first step of `make frame`, on two cores, with the OTA core extracted and the sampler and bias schematic). Each corner ran at its own supply. At ff_cold and ff_hot the amplify-phase loop shows little of a second pole within a factor of 4 of crossover, and the fit puts fp2 and fz close together well above it, where they nearly cancel. V* moves with the supply and the temperature, from 0.59 V (ss_cold) to 1.17 V (ff_hot).
+The table is printed by `tclsh model/params_table.tcl build/signoff/wrac tt ss_cold ss_hot ff_cold ff_hot` from the parameter files of the `model` bench in the CI run of commit 6e5c415 (`signoff run signoff/wrac.toml`, the OTA core extracted, the sampler and bias schematic). Each corner ran at its own supply. V* moves with the supply and the temperature, from 0.57 V (ss_cold) to 1.10 V (ff_hot). At ss_cold the fit of the amplify-phase loop gives a negative Cin (-30 fF), which is not a physical stray: beta there comes out slightly above CF / (C + CF), and the model then settles a little further than the transistors would with a real Cin. The agreement at that corner is still 0.09 mV.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | supply (`vdd_nom`) | V | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
 | temperature (`temp_c`) | C | 27 | 0 | 85 | 0 | 85 |
 | bank unit (`unit_cap`) | fF | 499.9 | 564.1 | 564.1 | 439.6 | 439.6 |
-| OTA DC gain A0 (`a0`) | dB | 75.2 | 75.9 | 72.1 | 76.3 | 72.3 |
-| input stray Cin (`in_cap`) | fF | 430.4 | 115 | 479.5 | 425.9 | 420.7 |
-| OTA unity-gain frequency fu (`unity_hz`) | MHz | 81.19 | 65.99 | 61.15 | 97.73 | 80.74 |
-| second pole fp2 (`pole2_hz`) | MHz | 118.8 | 84.63 | 121.3 | 481.4 | 4210 |
-| nulling zero fz (`zero_hz`) | MHz | 93.6 | 69.7 | 80.73 | 439.2 | 2420 |
-| slew rate SR (`slew`) | V/us | 205.2 | 223.6 | 138.5 | 254.4 | 106.2 |
-| loop B time constant (`cm_tau`) | ns | 20.74 | 25.72 | 29.97 | 17.43 | 20.22 |
-| V* in reset (`reset_cm`) | V | 0.8491 | 0.5944 | 0.7513 | 1.01 | 1.172 |
-| sampled-charge gain ks (`sample_gain`) |  | 0.9988 | 0.9975 | 0.9978 | 0.9982 | 0.9985 |
-| sampled-charge offset qs (`sample_offset`) | mV | 0.08861 | -0.06072 | -0.04181 | -0.03941 | -0.05431 |
-| OTA output noise at gain 2 (`noise_ota`) | uV | 268.2 | 236.7 | 266.6 | 276.8 | 309 |
-| vdd to differential output kd (`supply_diff`) | dB | -58.3 | -60.0 | -60.0 | -57.1 | -57.2 |
-| vdd to output CM kc (`supply_cm`) | dB | 2.0 | 0.9 | 1.4 | 2.4 | 2.3 |
+| OTA DC gain A0 (`a0`) | dB | 75.5 | 77.2 | 71.9 | 76.7 | 70.5 |
+| input stray Cin (`in_cap`) | fF | 310.4 | -30.05 | 344 | 307.9 | 354 |
+| OTA unity-gain frequency fu (`unity_hz`) | MHz | 71.65 | 50.07 | 52.95 | 89.07 | 80.26 |
+| second pole fp2 (`pole2_hz`) | MHz | 119.5 | 119.5 | 103.4 | 94.95 | 109 |
+| nulling zero fz (`zero_hz`) | MHz | 89.06 | 108.9 | 71.37 | 86.26 | 96.49 |
+| slew rate SR (`slew`) | V/us | 243.3 | 251.3 | 170.6 | 295.1 | 168.1 |
+| loop B time constant (`cm_tau`) | ns | 35.33 | 55.29 | 72.46 | 28.27 | 29.16 |
+| V* in reset (`reset_cm`) | V | 0.8011 | 0.5666 | 0.6999 | 0.9616 | 1.103 |
+| sampled-charge gain ks (`sample_gain`) |  | 0.9984 | 0.9976 | 0.9978 | 0.9986 | 0.9985 |
+| sampled-charge offset qs (`sample_offset`) | mV | 0.005792 | -0.054 | -0.0321 | 0.03635 | -0.007297 |
+| OTA output noise at gain 2 (`noise_ota`) | uV | 260 | 220.7 | 251.8 | 275.3 | 304.4 |
+| vdd to differential output kd (`supply_diff`) | dB | -61.9 | -63.8 | -64.4 | -60.6 | -60.9 |
+| vdd to output CM kc (`supply_cm`) | dB | 1.8 | 0.6 | 0.8 | 2.2 | 2.1 |
 
 ### Agreement at each corner
 
-The table is printed by `tclsh model/agreement_table.tcl build/frame/model tt ss_cold ss_hot ff_cold ff_hot` from the same runs. It gives the supply that the four decks of each run used and the differential outputs 80 ns after the amplify edge, against the 2 mV of the `model` row.
+The table is printed by `tclsh model/agreement_table.tcl build/signoff/wrac tt ss_cold ss_hot ff_cold ff_hot` from the same runs. It gives the supply that the four decks of each run used and the differential outputs 80 ns after the amplify edge, against the 2 mV of the `model` row.
 
 | Corner | Supply, V | Transistors, V | Model, V | error_mv |
 |---|---|---|---|---|
-| tt | 1.80 | 1.017670 | 1.018360 | 0.690 |
-| ss_cold | 1.62 | 1.014460 | 1.014565 | 0.104 |
-| ss_hot | 1.62 | 1.015503 | 1.016009 | 0.507 |
-| ff_cold | 1.98 | 1.012176 | 1.012935 | 0.759 |
-| ff_hot | 1.98 | 1.012023 | 1.011562 | 0.461 |
+| tt | 1.80 | 1.017398 | 1.017443 | 0.046 |
+| ss_cold | 1.62 | 1.014210 | 1.014298 | 0.088 |
+| ss_hot | 1.62 | 1.014936 | 1.015507 | 0.571 |
+| ff_cold | 1.98 | 1.012873 | 1.012966 | 0.093 |
+| ff_hot | 1.98 | 1.011880 | 1.012565 | 0.685 |
 
-The model reads high at four corners and low at ff_hot, by 0.10 to 0.76 mV.
+The model reads high at every corner, by 0.05 to 0.69 mV.
 
 ### Records on the model
 
@@ -183,10 +183,10 @@ The OTA core is drawn by two Magic Tcl scripts (layout/wrac_cmff.tcl, layout/wra
 
 | Cell | Area | Extracted wiring capacitance (`CELL.wiring_fF`) | Matching |
 |---|---|---|---|
-| `wrac_cmff` | 7113 um2 | 1179 fF | input pair interdigitated in a centre-symmetric order with dummies at both ends in one ring and n-well; z diodes, pull mirrors and CM copies interleaved in mirrored order |
-| `wrac_out` | 16311 um2 | 1466 fF | drivers and loads interdigitated with dummies; CC units of the two sides in mirrored columns; RZ from the kit's high-resistance poly |
+| `wrac_cmff` | 5810 um2 | 968 fF | input pair interdigitated in a centre-symmetric order with dummies at both ends in one ring and n-well; z diodes, pull mirrors and CM copies interleaved in mirrored order |
+| `wrac_out` | 18170 um2 | 1582 fF | drivers and loads interdigitated with dummies; CC units of the two sides in mirrored columns; RZ from the kit's high-resistance poly |
 
-The figures come from `signoff run signoff/wrac_cmff.toml` and `signoff run signoff/wrac_out.toml`, which pass DRC and LVS. The plots doc/wrac_cmff_layout.png and doc/wrac_out_layout.png are made by layout/layout_png.py from the GDS that signoff writes.
+The figures come from `signoff run signoff/wrac_cmff.toml` and `signoff run signoff/wrac_out.toml` in the CI run of commit 6e5c415, which pass DRC and LVS. The layout plots were made again from the cells drawn at that commit. The plots doc/wrac_cmff_layout.png and doc/wrac_out_layout.png are made by layout/layout_png.py from the GDS that signoff writes.
 
 ![wrac_cmff](wrac_cmff_layout.png)
 ![wrac_out](wrac_out_layout.png)
@@ -205,41 +205,42 @@ The bank fault also moves the model. Run on a patched copy with `signoff sim sig
 
 ## Results
 
-The table gives every row with its worst figure over the five corners (and over the 20 mismatch samples where a row has them), the corner that gave it and the margin to its limit. The channel rows come from `signoff run signoff/wrac.toml` at commit 7e94a66, with the OTA core (`wrac_cmff`, `wrac_out`) as its extracted layout (capacitance only) and the sampler and the bias tree as schematics with estimated wire loads. The two block rows come from `signoff run signoff/wrac_cmff.toml` and `signoff run signoff/wrac_out.toml` at the same commit, on the extracted blocks alone. The noise row is an estimate from .noise plus the sampled kT/C of the banks. The README gives the same run as signoff prints it, with each row's least and greatest figure.
+The table gives every row with its worst figure over the five corners (and over the 20 mismatch samples where a row has them), the corner that gave it and the margin to its limit. The channel rows come from `signoff run signoff/wrac.toml` in the CI run of commit 6e5c415, with the OTA core (`wrac_cmff`, `wrac_out`) as its extracted layout (capacitance only) and the sampler and the bias tree as schematics with estimated wire loads. The two block rows come from `signoff run signoff/wrac_cmff.toml` and `signoff run signoff/wrac_out.toml` in the same run, on the extracted blocks alone. The noise row is an estimate from .noise plus the sampled kT/C of the banks, with the capacitors read from the netlist at each corner. The README gives the same run as signoff prints it, with each row's least and greatest figure.
 
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
-| `settle` | at most 80 ns | 68.656 ns | ss_hot | 11.3 ns | extracted OTA core, schematic sampler and bias |
-| `gain_error` | at least -1, at most 1 % | -0.66173 % | ss_hot | 0.338 % | extracted OTA core, schematic sampler and bias |
-| `phase_margin` | at least 50 deg | 58.156 deg | ff_hot | 8.16 deg | extracted OTA core, schematic sampler and bias |
-| `cm_stability` | at least 45 deg | 98.222 deg | ff_hot | 53.2 deg | extracted OTA core, schematic sampler and bias |
-| `psrr` | at least 50 dB | 52.302 dB | tt sample 19 | 2.3 dB | extracted OTA core, schematic sampler and bias |
-| `output_cm` | at most 50 mV | 36.958 mV | ff_hot | 13 mV | extracted OTA core, schematic sampler and bias |
-| `noise` | at most 350 uV | 339.51 uV | ff_cold temp=85 | 10.5 uV | extracted OTA core, schematic sampler and bias |
-| `power` | at most 4.5 mW | 4.2102 mW | tt | 0.29 mW | extracted OTA core, schematic sampler and bias |
-| `function_tt` | at most 2 %FS | 0.4947 %FS | tt | 1.51 %FS | extracted OTA core, schematic sampler and bias |
-| `function` | at most 2 %FS | 0.71552 %FS | ss_hot | 1.28 %FS | extracted OTA core, schematic sampler and bias |
-| `startup` | at most 1000 ns | 175.97 ns | ss_cold | 824 ns | extracted OTA core, schematic sampler and bias |
-| `model` | at most 2 mV | 0.7177 mV | ff_hot | 1.28 mV | model against transistors, extracted OTA core |
-| `dc_gain` (stretch) | at least 60 dB | 72.108 dB | ss_hot | 12.1 dB | extracted OTA core, schematic sampler and bias |
-| `settle_10ms` (stretch) | at most 40 ns | 46.338 ns | ff_hot | -6.34 ns, missed | extracted OTA core, schematic sampler and bias |
-| `offset` (stretch) | no limit | -10.005 mV (3 sigma, +8.88 mV the other side) | tt, 20 samples | no limit | extracted OTA core, schematic sampler and bias |
-| `fullscale_sweep` | at most 2 %FS | 0.65022 %FS | ss_hot | 1.35 %FS | extracted OTA core, schematic sampler and bias |
-| `small_cds` | at least -2, at most 2 % | -0.80239 % | ss_cold | 1.2 % | extracted OTA core, schematic sampler and bias |
-| `small_cds_fullscale` | at most 2 %FS | 0.67464 %FS | ss_hot | 1.33 %FS | extracted OTA core, schematic sampler and bias |
-| `gate_stress` | at most 1.98 V | 1.8278 V | ff_cold | 0.152 V | extracted OTA core, schematic sampler and bias |
-| `stage1_gain` (signoff/wrac_cmff.toml) | at least 24.5 dB | 37.794 dB | ff_hot | 13.3 dB | extracted `wrac_cmff` |
+| `settle` | at most 80 ns | 78.02 ns | ss_hot | 1.98 ns | extracted OTA core, schematic sampler and bias |
+| `gain_error` | at least -1, at most 1 % | -0.6745 % | ss_hot | 0.326 % | extracted OTA core, schematic sampler and bias |
+| `phase_margin` | at least 50 deg | 59.165 deg | ff_hot | 9.16 deg | extracted OTA core, schematic sampler and bias |
+| `cm_stability` | at least 45 deg | 97.315 deg | ff_hot | 52.3 deg | extracted OTA core, schematic sampler and bias |
+| `psrr` | at least 50 dB | 55.796 dB | tt sample 16 | 5.8 dB | extracted OTA core, schematic sampler and bias |
+| `psrr_corners` | at least 50 dB | 56.05 dB | tt | 6.05 dB | extracted OTA core, schematic sampler and bias |
+| `output_cm` | at most 50 mV | 32.889 mV | ff_hot | 17.1 mV | extracted OTA core, schematic sampler and bias |
+| `noise` | at most 350 uV | 339.39 uV | ff_hot temp=85 | 10.6 uV | extracted OTA core, schematic sampler and bias |
+| `power` | at most 4.5 mW | 4.3237 mW | tt | 0.176 mW | extracted OTA core, schematic sampler and bias |
+| `function_tt` | at most 2 %FS | 0.50904 %FS | tt | 1.49 %FS | extracted OTA core, schematic sampler and bias |
+| `function` | at most 2 %FS | 0.73472 %FS | ss_hot | 1.27 %FS | extracted OTA core, schematic sampler and bias |
+| `startup` | at most 1000 ns | 190.22 ns | ss_cold | 810 ns | extracted OTA core, schematic sampler and bias |
+| `model` | at most 2 mV | 0.6851 mV | ff_hot | 1.31 mV | model against transistors, extracted OTA core |
+| `dc_gain` (stretch) | at least 60 dB | 70.509 dB | ff_hot | 10.5 dB | extracted OTA core, schematic sampler and bias |
+| `settle_10ms` (stretch) | at most 40 ns | 77.589 ns | ss_hot | -37.6 ns, missed | extracted OTA core, schematic sampler and bias |
+| `offset` (stretch) | no limit | -10.608 mV | tt, 3sigma of 20 samples | no limit | extracted OTA core, schematic sampler and bias |
+| `fullscale_sweep` | at most 2 %FS | 0.66914 %FS | ss_hot | 1.33 %FS | extracted OTA core, schematic sampler and bias |
+| `small_cds` | at least -2, at most 2 % | -0.75981 % | ss_hot | 1.24 % | extracted OTA core, schematic sampler and bias |
+| `small_cds_fullscale` | at most 2 %FS | 0.695 %FS | ss_hot | 1.31 %FS | extracted OTA core, schematic sampler and bias |
+| `gate_stress` | at most 1.98 V | 1.828 V | ff_cold | 0.152 V | extracted OTA core, schematic sampler and bias |
+| `stage1_gain` (signoff/wrac_cmff.toml) | at least 24.5 dB | 36.201 dB | ff_hot | 11.7 dB | extracted `wrac_cmff` |
 | `swing_gain_loss` (signoff/wrac_out.toml) | at most 4 dB | 4.4786 dB | ss_cold | -0.479 dB, missed, out of reach | extracted `wrac_out` |
 
-`swing_gain_loss` is the one unmet row. It stays open in signoff/pending, out of reach after three recorded attempts, since the longer drivers that meet it put the noise row at 359 to 385 uV (note "Stage 2: gain lost at full-scale output swing at ss_cold"). At ss_cold the two stages still keep about 71 dB of open-loop gain at full swing. The stretch row for 10 MS/s settling is missed and gates nothing.
+`swing_gain_loss` is the one unmet row. It stays open in signoff/pending, out of reach after three recorded attempts, since the longer drivers that meet it put the noise row at 359 to 385 uV (note "Stage 2: gain lost at full-scale output swing at ss_cold"). The stretch row for 10 MS/s settling is missed and gates nothing. Settling (2.0 ns), noise (3%) and supply rejection on the worst mismatch sample (5.8 dB) have the smallest margins. The noise margin stays under the 5% we aimed for after three recorded attempts (note "Noise: held charge and kT/C from the capacitances at the corner").
 
 ### Plots
 
-`make plots` runs the four `signoff sim` runs below into build/plots/ and draws each plot from its run with doc/plots/datasheet_plots.py. The plots in doc/ were made by `make plots` at commit 2266e7d. In every run the OTA core is its extracted layout (capacitance only, parallel fingers merged), and the sampler and the bias tree are schematics. The script reads this from the netlists that the run simulated and prints it in the caption, with the bench and the corner. The figures in the titles are those that benches/measure.tcl printed for the run, and the loop curve is the loop gain that the same script forms from the bench's injection ratios.
+`make plots` runs the four `signoff sim` runs below into build/plots/ and draws each plot from its run with doc/plots/datasheet_plots.py. The plots in doc/ were made by `make plots` at commit 2266e7d, before the OTA was reworked for noise and before the settling benches read against the settled output, so their figures are those of that commit and not of the table above. In every run the OTA core is its extracted layout (capacitance only, parallel fingers merged), and the sampler and the bias tree are schematics. The script reads this from the netlists that the run simulated and prints it in the caption, with the bench and the corner. The figures in the titles are those that benches/measure.tcl printed for the run, and the loop curve is the loop gain that the same script forms from the bench's injection ratios.
 
 | Plot | Run | Contents |
 |---|---|---|
-| settle_ss_hot.png | `signoff sim signoff/wrac.toml settle --corner ss_hot` | differential output of the full-scale step at gain 2 from the amplify edge at 300 ns to the read point 96 ns later, the 0.1% band around the value there, and the settling time that the bench prints (68.656 ns, shown as 68.7 ns) |
+| settle_ss_hot.png | `signoff sim signoff/wrac.toml settle --corner ss_hot` | differential output of the full-scale step at gain 2 from the amplify edge at 300 ns to the read point 96 ns later, the 0.1% band around the value there (the rule of that commit), and the settling time that the bench printed then (68.656 ns, shown as 68.7 ns) |
 | loop_tt.png | `signoff sim signoff/wrac.toml loop --corner tt`, its gain-2 amplify-phase case | differential loop gain and phase in the amplify phase at gain 2, with the crossover (22.463 MHz) and the phase margin (92.843 deg) that the bench prints for that case, shown as 22.5 MHz and 92.8 deg |
 | noise_density_hot.png | `signoff sim doc/plots/plots.toml noise_density --corner tt --at temp=85` | differential output noise density in the amplify phase at gain 2, set up as in the `noise` bench, whose amplify-phase term it reproduces (232 uV rms) |
 | output_cm_sweep.png | `signoff sim signoff/wrac.toml cmsweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` | output common mode minus 0.9 V at the ADC's sampling edge against the pixel reset level, at each gain and corner |

@@ -34,3 +34,7 @@ A deselected unit's met3 plate stays on the bottom node, so when the column swit
 The park PMOS is now 16/0.35 (four fingers). Its gate sits at `vss` through the select pin, so its drive is set by `vcm` and does not follow the supply, and it settles the parked plate within a few ns. The park NMOS stays at 2/0.15. The PMOS adds about 5 fF of junction to each unit's capm plate, which is part of the summing node when the unit is selected.
 
 The `psrr` bench now also drives the gain pins through the supply, as the phases already were, since they come from logic on the same supply.
+
+## Figures after the fix
+
+With the park PMOS at 16/0.35 and the gain pins driven through the supply, single runs of the `psrr` bench (schematic sampler, extracted OTA core as it was then, nominal devices) gave at least 56.2 dB at tt, 54.3 dB at ss_cold, 68.4 dB at ss_hot, 55.6 dB at ff_cold and 57.0 dB at ff_hot, the worst of each corner now at gain 2. In the CI run of commit 6e5c415, after the OTA was reworked for noise, the row `psrr_corners` reads at least 56.0 dB (tt, gain 2), and `psrr` reads at least 55.8 dB over its 20 samples at tt. The `func` and `cmsweep` benches at ss_hot moved by less than 0.02 %FS and 0.1 mV with the larger park PMOS.
