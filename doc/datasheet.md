@@ -175,7 +175,7 @@ The model reads high at every corner, by 0.05 to 0.69 mV.
 
 ### Records on the model
 
-`make frame` runs a frame of 65 column values from dark to full scale through the model at each gain and corner, with the noise off and on, and doc/frame-record.md keeps the result. With the noise off the model's gain error is -0.07 to -0.31 %FS and its INL is zero, since the model is linear in its input. With the noise on the INL is 0.04 to 0.11 %FS.
+`make frame` runs a frame of 65 column values from dark to full scale through the model at each gain and corner, with the noise off and on, and doc/frame-record.md keeps the result. With the noise off the model's gain error is -0.08 to -0.31 %FS and its INL is zero, since the model is linear in its input. With the noise on the INL is 0.03 to 0.11 %FS. The record in doc/frame-record.md was made from the model runs of the CI run of commit 6e5c415.
 
 ## Layout
 
