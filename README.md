@@ -91,7 +91,7 @@ On a fresh machine with the tools listed below, two commands cover the work:
 
 `make frame` runs the full-frame linearity record on the real-number model at each corner's parameters (outside CI, a few minutes), and `make crossings` runs the shortest bench of each block at the range crossings.
 
-The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit 57f224c, from the schematic netlists at tt. It shows the column line and both outputs over a settling cycle, a dark pixel and pixels at a third, two thirds and all of full scale.
+The plot doc/demo_cycle_tt.png is a copy of what `make demo` wrote at commit fde2151, from the schematic netlists at tt (the demo simulates the OTA core from its schematic, not its extraction). It shows the column line and both outputs over a settling cycle, a dark pixel and pixels at a third, two thirds and all of full scale.
 
 `make plots` draws the datasheet plots outside CI. It runs four `signoff sim` runs into build/plots/ with the extracted OTA core and writes the PNG files in doc/ (datasheet, section "Plots").
 

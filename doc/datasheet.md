@@ -236,13 +236,13 @@ The table gives every row with its worst figure over the five corners (and over 
 
 ### Plots
 
-`make plots` runs the four `signoff sim` runs below into build/plots/ and draws each plot from its run with doc/plots/datasheet_plots.py. The plots in doc/ were made by `make plots` at commit 2266e7d, before the OTA was reworked for noise and before the settling benches read against the settled output, so their figures are those of that commit and not of the table above. In every run the OTA core is its extracted layout (capacitance only, parallel fingers merged), and the sampler and the bias tree are schematics. The script reads this from the netlists that the run simulated and prints it in the caption, with the bench and the corner. The figures in the titles are those that benches/measure.tcl printed for the run, and the loop curve is the loop gain that the same script forms from the bench's injection ratios.
+`make plots` runs the four `signoff sim` runs below into build/plots/ and draws each plot from its run with doc/plots/datasheet_plots.py. The plots in doc/ were made by `make plots` at commit fde2151, whose circuits and benches are those of the table above. In every run the OTA core is its extracted layout (capacitance only, parallel fingers merged), and the sampler and the bias tree are schematics. The script reads this from the netlists that the run simulated and prints it in the caption, with the bench and the corner. The figures in the titles are those that benches/measure.tcl printed for the run, and the loop curve is the loop gain that the same script forms from the bench's injection ratios.
 
 | Plot | Run | Contents |
 |---|---|---|
-| settle_ss_hot.png | `signoff sim signoff/wrac.toml settle --corner ss_hot` | differential output of the full-scale step at gain 2 from the amplify edge at 300 ns to the read point 96 ns later, the 0.1% band around the value there (the rule of that commit), and the settling time that the bench printed then (68.656 ns, shown as 68.7 ns) |
-| loop_tt.png | `signoff sim signoff/wrac.toml loop --corner tt`, its gain-2 amplify-phase case | differential loop gain and phase in the amplify phase at gain 2, with the crossover (22.463 MHz) and the phase margin (92.843 deg) that the bench prints for that case, shown as 22.5 MHz and 92.8 deg |
-| noise_density_hot.png | `signoff sim doc/plots/plots.toml noise_density --corner tt --at temp=85` | differential output noise density in the amplify phase at gain 2, set up as in the `noise` bench, whose amplify-phase term it reproduces (232 uV rms) |
+| settle_ss_hot.png | `signoff sim signoff/wrac.toml settle --corner ss_hot` | differential output of the full-scale step at gain 2 from the amplify edge at 300 ns past the read point 96 ns later, the run with every phase held from 1 ns before the read, the 0.1% band around the settled value at the end of that run, and the settling time that the bench prints (78.02 ns, shown as 78.0 ns) |
+| loop_tt.png | `signoff sim signoff/wrac.toml loop --corner tt`, its gain-2 amplify-phase case | differential loop gain and phase in the amplify phase at gain 2, with the crossover (20.752 MHz) and the phase margin (93.412 deg) that the bench prints for that case, shown as 20.8 MHz and 93.4 deg |
+| noise_density_hot.png | `signoff sim doc/plots/plots.toml noise_density --corner tt --at temp=85` | differential output noise density in the amplify phase at gain 2, set up as in the `noise` bench, whose amplify-phase term at tt it reproduces (207.8 uV rms) |
 | output_cm_sweep.png | `signoff sim signoff/wrac.toml cmsweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` | output common mode minus 0.9 V at the ADC's sampling edge against the pixel reset level, at each gain and corner |
 
 The noise plot shows one term of the noise row only. The row also counts the sampled kT/C of the banks and the noise held when `p_rst` opens.
