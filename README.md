@@ -47,7 +47,7 @@ The phase instants are in the datasheet (section "Timing").
 
 ## Results
 
-The table below is the report of `signoff run signoff/wrac.toml` in the CI run (`.ci/run` on a clean clone) of commit 6e5c415, SIGNOFF PASS with both planted circuit faults caught. The OTA core (`wrac_cmff`, `wrac_out`) ran as its extracted layout (capacitance only, parallel fingers merged) in every row at every corner, and the sampler and the bias tree ran as schematics with estimated wire loads. signoff labels such a row "on the schematic", because two of the four blocks have no layout. "Worst" is the worst value over the five corners (and over the 20 mismatch samples where a row has them), and "Where" names the corner that gave it. Supply rejection is judged twice: over 20 mismatch samples at tt, and with nominal devices at every corner, each with one figure a gain. The noise row is an estimate from .noise in the reset and amplify phases plus the sampled kT/C of the banks, with the bank, CF and the summing-node strays read from the netlist at each corner.
+The table below is the report of `signoff run signoff/wrac.toml` in the CI run (`.ci/run` on a clean clone) of commit 6e5c415, SIGNOFF PASS with both planted circuit faults caught. The OTA core (`wrac_cmff`, `wrac_out`) ran as its extracted layout (capacitance only, parallel fingers merged) in every row at every corner, and the sampler and the bias tree ran as schematics with estimated wire loads. signoff labels such a row "on the schematic", because two of the four blocks have no layout. "Worst" is the worst value over the five corners (and over the 20 mismatch samples where a row has them), and "Where" names the corner that gave it. Supply rejection is judged twice, over 20 mismatch samples at tt and with nominal devices at every corner. Each bench run gives one figure a gain, referred to the output, and the row keeps the lowest. The noise row is an estimate from .noise in the reset and amplify phases plus the sampled kT/C of the banks, with the bank, CF and the summing-node strays read from the netlist at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The table below is the report of `signoff run signoff/wrac.toml` in the CI run (
 
 Every row of the specification is met, the model row included: the real-number model (model/wrac.sv) takes its parameters from the channel at each corner, runs each corner at its own supply, and agrees with the transistors within 0.69 mV at 80 ns after the amplify edge (ff_hot). The stretch row for 10 MS/s settling is missed (77.6 ns against 40 ns, now read against the settled output) and gates nothing.
 
-The margins are thin in three rows. Settling keeps 2.0 ns at ss_hot, supply rejection 5.8 dB on the worst mismatch sample, and noise 10.6 uV (3%) at ff. The noise estimate with the capacitances at the corner first read 376 uV at ff, and the OTA was reworked to meet it (note "Noise: held charge and kT/C from the capacitances at the corner"). Three recorded attempts did not reach a 5% noise margin without breaking settling or the common-mode loops.
+The margins are thin in three rows. Settling keeps 2.0 ns at ss_hot, supply rejection 5.8 dB on the worst mismatch sample, and noise 10.6 uV (3%) at ff. The supply-rejection figures and margins (55.796 dB and 5.8 dB for `psrr`, 56.05 dB and 6.05 dB for `psrr_corners`) are referred to the output. Referred to the input, gain 0.5 reads 6 dB below its own output-referred figure (section "Measurements"), and the worst case of each row lies at gain 0.5. The figure of each gain in that run is not at hand, since the table keeps each row's lowest, so no input-referred figure is quoted. The noise estimate with the capacitances at the corner first read 376 uV at ff, and the OTA was reworked to meet it (note "Noise: held charge and kT/C from the capacitances at the corner"). Three recorded attempts did not reach a 5% noise margin without breaking settling or the common-mode loops.
 
 The drawn blocks have their own configurations: `signoff run signoff/wrac_cmff.toml` passes DRC, LVS and its stage-1 gain row (at least 36.2 dB), and catches the planted layout fault. `signoff run signoff/wrac_out.toml` passes DRC and LVS, and its stage-2 row, the gain lost at full-scale swing, is missed at ss_cold (4.48 dB against 4 dB). Three recorded attempts (doc/records/swing-attempt-1.md to swing-attempt-3.md, and the note "Stage 2: gain lost at full-scale output swing at ss_cold") met 4 dB only with longer drivers, which broke the channel's noise row, so signoff accepts the row as out of reach and it stays in signoff/pending with its best figure.
 
@@ -107,7 +107,7 @@ The benches' decks print no figures of their own. Each writes the vectors that i
 | power | trapezoidal mean of the supply power over the window |
 | gain and offset | line through two CDS points, with the gain error taken against the bench's nominal gain of 2 |
 | phase margin and crossover | loop gain from Middlebrook's double injection, T = (tv ti - 1) / (tv + ti + 2), read at its first falling unity crossing with the phase unwrapped from the low-frequency end (a loop with positive feedback at low frequency reads -180 deg) |
-| supply rejection | error at the tone's worst phase from two readings 72 degrees apart, one pair a gain |
+| supply rejection | 20 log10 of the 50 mV tone on `vdd` over the differential output error at the tone's worst phase, solved from two readings 72 degrees apart, one pair a gain. The figure is referred to the output. Referred to the input it is 20 log10 G higher, which is 6 dB lower at gain 0.5 and 6 dB higher at gain 2 |
 | noise | sampled kT/C of both banks through CF, added in power to the two .noise integrals |
 | start-up | later of the last crossings of the output CM's 5 mV band and the supply current's 2% band, from `en` rising or the start of the supply ramp (a final current under 0.5 mA reads 1e6 ns) |
 | CDS errors | full-scale error against the gain times the CDS input, with 1 V of output as full scale, the output CM against 0.9 V, and a small step's gain error read against the dark cycle before it |

@@ -67,7 +67,7 @@ The OTA keeps the topology of "A 65nm, Low Voltage, Fully Differential, SC Progr
 | switched-capacitor CMFB in the PGA testbench | common-mode feedback from the cascade and from the charge on CF | no clocked CMFB, so no extra phase or charge injection on the outputs |
 | sync-tip clamp and line refresh (Sections 4.1 and 4.2) | CDS with a crowbar, top plates joined to the OTA during reset | a pixel's reset and signal levels are sampled 40 ns apart |
 | gains 0.5 and 1 | gains 0.5, 1 and 2 from MIM banks | the specification adds gain 2 |
-| transmission gates on every sampling switch | bootstrapped NMOS column switches and crowbar, transmission gates elsewhere | a PMOS n-well junction on a bottom node couples the supply into the held sample (42.6 dB of supply rejection against the 50 dB row) |
+| transmission gates on every sampling switch | bootstrapped NMOS column switches and crowbar, transmission gates elsewhere | a PMOS n-well junction on a bottom node couples the supply into the held sample (42.6 dB of supply rejection, referred to the output, against the 50 dB row) |
 
 The `p_top` phase is new in WRAC. The pfet_01v8 inputs have a threshold near 1 V, so the OTA input common mode V* = vdd - Vsg lies far from `vcm` and moves with process, supply and temperature. Joining the top plates to the OTA while it is still in reset lets the reset loop, not CF, supply the charge that moves them from `vcm` to V*, and the output common mode then returns to the `vcm` stored on CF. Since that charge is taken while the bottom plates float, the sample is held on the bottom nodes. The column switches and the crowbar are therefore bootstrapped NMOS devices, whose channel charge does not follow the column level and which put no supply-tied junction or gate on the bottom nodes, and a deselected bank unit is parked on `vcm`.
 
@@ -213,8 +213,8 @@ The table gives every row with its worst figure over the five corners (and over 
 | `gain_error` | at least -1, at most 1 % | -0.6745 % | ss_hot | 0.326 % | extracted OTA core, schematic sampler and bias |
 | `phase_margin` | at least 50 deg | 59.165 deg | ff_hot | 9.16 deg | extracted OTA core, schematic sampler and bias |
 | `cm_stability` | at least 45 deg | 97.315 deg | ff_hot | 52.3 deg | extracted OTA core, schematic sampler and bias |
-| `psrr` | at least 50 dB | 55.796 dB | tt sample 16 | 5.8 dB | extracted OTA core, schematic sampler and bias |
-| `psrr_corners` | at least 50 dB | 56.05 dB | tt | 6.05 dB | extracted OTA core, schematic sampler and bias |
+| `psrr` | at least 50 dB | 55.796 dB, output-referred | tt sample 16 | 5.8 dB | extracted OTA core, schematic sampler and bias |
+| `psrr_corners` | at least 50 dB | 56.05 dB, output-referred | tt | 6.05 dB | extracted OTA core, schematic sampler and bias |
 | `output_cm` | at most 50 mV | 32.889 mV | ff_hot | 17.1 mV | extracted OTA core, schematic sampler and bias |
 | `noise` | at most 350 uV | 339.39 uV | ff_hot temp=85 | 10.6 uV | extracted OTA core, schematic sampler and bias |
 | `power` | at most 4.5 mW | 4.3237 mW | tt | 0.176 mW | extracted OTA core, schematic sampler and bias |
@@ -233,6 +233,8 @@ The table gives every row with its worst figure over the five corners (and over 
 | `swing_gain_loss` (signoff/wrac_out.toml) | at most 4 dB | 4.4786 dB | ss_cold | -0.479 dB, missed, out of reach | extracted `wrac_out` |
 
 `swing_gain_loss` is the one unmet row. It stays open in signoff/pending, out of reach after three recorded attempts, since the longer drivers that meet it put the noise row at 359 to 385 uV (note "Stage 2: gain lost at full-scale output swing at ss_cold"). The stretch row for 10 MS/s settling is missed and gates nothing. Settling (2.0 ns), noise (3%) and supply rejection on the worst mismatch sample (5.8 dB) have the smallest margins. The noise margin stays under the 5% we aimed for after three recorded attempts (note "Noise: held charge and kT/C from the capacitances at the corner").
+
+The `psrr` bench gives 20 log10 of the 50 mV, 1 MHz tone on `vdd` over the differential output error that it causes, one figure a gain, and each supply-rejection row keeps the lowest. The two rows' figures and margins in the table are therefore referred to the output. Referred to the input, each gain's figure is 20 log10 G above its output-referred figure. It is 6 dB higher at gain 2, the same at gain 1 and 6 dB lower at gain 0.5, and the input-referred worst case of each row lies at gain 0.5. The figure of each gain in the CI run of commit 6e5c415 is not at hand, since the table keeps each row's lowest, so no input-referred figure is quoted.
 
 ### Plots
 
