@@ -47,7 +47,7 @@ The phase instants are in the datasheet (section "Timing").
 
 ## Results
 
-The table below is the report of `signoff run signoff/wrac.toml` in the CI run (`.ci/run` on a clean clone) of commit 6e5c415, SIGNOFF PASS with both planted circuit faults caught. The OTA core (`wrac_cmff`, `wrac_out`) ran as its extracted layout (capacitance only, parallel fingers merged) in every row at every corner, and the sampler and the bias tree ran as schematics with estimated wire loads. signoff labels such a row "on the schematic", because two of the four blocks have no layout. "Worst" is the worst value over the five corners (and over the 20 mismatch samples where a row has them), and "Where" names the corner that gave it. Supply rejection is judged twice, over 20 mismatch samples at tt and with nominal devices at every corner. Each bench run gives one figure a gain, referred to the output, and the row keeps the lowest. The noise row is an estimate from .noise in the reset and amplify phases plus the sampled kT/C of the banks, with the bank, CF and the summing-node strays read from the netlist at each corner.
+The table below is the report of `signoff run signoff/wrac.toml` in the CI run (`.ci/run` on a clean clone) of commit 6e5c415, SIGNOFF PASS with both planted circuit faults caught. The OTA core (`wrac_cmff`, `wrac_out`) ran as its extracted layout (capacitance only, parallel fingers merged) in every row at every corner, and the sampler and the bias tree ran as schematics with estimated wire loads. signoff labels such a row "on the schematic", because two of the four blocks have no layout. "Worst" is the worst value over the five corners (and over the 20 mismatch samples where a row has them), and "Where" names the corner that gave it. Supply rejection is judged twice, over 20 mismatch samples at tt and with nominal devices at every corner. Each bench run gives one figure a gain, and the row keeps the lowest. The noise row is an estimate from .noise in the reset and amplify phases plus the sampled kT/C of the banks, with the bank, CF and the summing-node strays read from the netlist at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The table below is the report of `signoff run signoff/wrac.toml` in the CI run (
 
 Every row of the specification is met, the model row included: the real-number model (model/wrac.sv) takes its parameters from the channel at each corner, runs each corner at its own supply, and agrees with the transistors within 0.69 mV at 80 ns after the amplify edge (ff_hot). The stretch row for 10 MS/s settling is missed (77.6 ns against 40 ns, now read against the settled output) and gates nothing.
 
-The margins are thin in three rows. Settling keeps 2.0 ns at ss_hot, supply rejection 5.8 dB on the worst mismatch sample, and noise 10.6 uV (3%) at ff. The supply-rejection figures and margins (55.796 dB and 5.8 dB for `psrr`, 56.05 dB and 6.05 dB for `psrr_corners`) are referred to the output. Referred to the input, gain 0.5 reads 6 dB below its own output-referred figure (section "Measurements"), and the worst case of each row lies at gain 0.5. The figure of each gain in that run is not at hand, since the table keeps each row's lowest, so no input-referred figure is quoted. The noise estimate with the capacitances at the corner first read 376 uV at ff, and the OTA was reworked to meet it (note "Noise: held charge and kT/C from the capacitances at the corner"). Three recorded attempts did not reach a 5% noise margin without breaking settling or the common-mode loops.
+The margins are thin in three rows. Settling keeps 2.0 ns at ss_hot, supply rejection 5.8 dB on the worst mismatch sample, and noise 10.6 uV (3%) at ff. Both supply-rejection rows, 55.796 dB (`psrr`) and 56.05 dB (`psrr_corners`), and their margins are referred to the output. Referred to the input, gain 0.5 reads 6 dB below its own output-referred figure (section "Measurements"), and the worst case of each row lies at gain 0.5. The figure of each gain in that run is not at hand, since the table keeps each row's lowest, so no input-referred figure is quoted. The noise estimate with the capacitances at the corner first read 376 uV at ff, and the OTA was reworked to meet it (note "Noise: held charge and kT/C from the capacitances at the corner"). Three recorded attempts did not reach a 5% noise margin without breaking settling or the common-mode loops.
 
 The drawn blocks have their own configurations: `signoff run signoff/wrac_cmff.toml` passes DRC, LVS and its stage-1 gain row (at least 36.2 dB), and catches the planted layout fault. `signoff run signoff/wrac_out.toml` passes DRC and LVS, and its stage-2 row, the gain lost at full-scale swing, is missed at ss_cold (4.48 dB against 4 dB). Three recorded attempts (doc/records/swing-attempt-1.md to swing-attempt-3.md, and the note "Stage 2: gain lost at full-scale output swing at ss_cold") met 4 dB only with longer drivers, which broke the channel's noise row, so signoff accepts the row as out of reach and it stays in signoff/pending with its best figure.
 
